@@ -1,0 +1,46 @@
+.subckt ota inp inn gp gn en ibias vdd vss
+
+* REFERENCE MIRROR
+XMREF ibias ibias vdd vdd sg13_hv_pmos w=10u l=0.9u ng=2          ; 20 uA in, gm/ID 10
+XMTAIL tail ibias vdd vdd sg13_hv_pmos w=330u l=0.9u ng=33        ; 660 uA tail, sets loop bandwidth
+XMPB1 nbias ibias vdd vdd sg13_hv_pmos w=10u l=0.9u ng=2
+XMPB2 ncasc ibias vdd vdd sg13_hv_pmos w=10u l=0.9u ng=2
+XMPB3 nstack ibias vdd vdd sg13_hv_pmos w=10u l=0.9u ng=2
+XMNB1 nbias nbias vss vss sg13_hv_nmos w=4u l=0.9u ng=1           ; sink reference, 20 uA
+XMNB2 ncasc ncasc vss vss sg13_hv_nmos w=0.8u l=0.45u ng=1        ; cascode gate, Vgs + 0.3 V
+XMNB3 pcasc nbias vss vss sg13_hv_nmos w=4u l=0.9u ng=1
+XMPB4 pcasc pcasc vdd vdd sg13_hv_pmos w=3u l=0.45u ng=1          ; cascode gate, Vsg + 0.27 V
+XMNB4 pstack nbias vss vss sg13_hv_nmos w=4u l=0.9u ng=1
+
+* INPUT PAIR
+XM1 fold1 inn tail vdd sg13_hv_pmos w=160u l=0.45u ng=16          ; gm/ID 15 at 330 uA
+XM2 fold2 inp tail vdd sg13_hv_pmos w=160u l=0.45u ng=16
+
+* FOLDING SINKS
+XMN1 fold1 nbias vss vss sg13_hv_nmos w=86u l=0.9u ng=8           ; 430 uA, Vdsat 0.2 V
+XMN2 fold2 nbias vss vss sg13_hv_nmos w=86u l=0.9u ng=8
+XMNC1 left_n ncasc fold1 vss sg13_hv_nmos w=60u l=0.45u ng=6      ; 100 uA branch
+XMNC2 gn ncasc fold2 vss sg13_hv_nmos w=60u l=0.45u ng=6
+
+* SUMMING MIRROR
+XMP1 top1 left_p vdd vdd sg13_hv_pmos w=40u l=0.9u ng=4
+XMP2 top2 left_p vdd vdd sg13_hv_pmos w=40u l=0.9u ng=4
+XMPC1 left_p pcasc top1 vdd sg13_hv_pmos w=120u l=0.45u ng=12     ; wide, 0.5 V of headroom
+XMPC2 gp pcasc top2 vdd sg13_hv_pmos w=120u l=0.45u ng=12
+
+* LEFT FLOATING PAIR
+* Copies the class-AB pair of the output branch, so both branches carry the same drop.
+XMFPL left_n pstack left_p vdd sg13_hv_pmos w=20u l=0.45u ng=2
+XMFNL left_p nstack left_n vss sg13_hv_nmos w=8u l=0.45u ng=1
+XMSA nmid nmid vss vss sg13_hv_nmos w=4.8u l=0.45u ng=1
+XMSB nstack nstack nmid vss sg13_hv_nmos w=8u l=0.45u ng=1
+XMSC pmid pmid vdd vdd sg13_hv_pmos w=19.2u l=0.45u ng=2
+XMSD pstack pstack pmid vdd sg13_hv_pmos w=20u l=0.45u ng=2
+
+* DISABLE
+XMEN1 ibias en vdd vdd sg13_hv_pmos w=2u l=0.45u ng=1             ; en low cuts the mirrors
+XCW1 gp vss cparasitic c=20f
+XCW2 gn vss cparasitic c=20f
+XCW3 tail vss cparasitic c=15f
+XCW4 fold2 vss cparasitic c=15f
+.ends ota

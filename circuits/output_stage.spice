@@ -1,0 +1,41 @@
+.subckt output_stage gp gn out fb en ibias vdd vss
+
+* OUTPUT DEVICES
+XMPO out gp vdd vdd sg13_hv_pmos w=2400u l=0.45u ng=200           ; 100 mA source at 0.75 V headroom
+XMNO out gn vss vss sg13_hv_nmos w=600u l=0.45u ng=200            ; 50 mA sink at out 0.25 V
+
+* CLASS-AB CONTROL
+XMFP gn vbp gp vdd sg13_hv_pmos w=20u l=0.45u ng=2
+XMFN gp vbn gn vss sg13_hv_nmos w=8u l=0.45u ng=1
+
+* TRANSLINEAR STACKS
+* Each stack sets its output device at 125 times the stack current (2.5 mA).
+XMREF ibias ibias vdd vdd sg13_hv_pmos w=10u l=0.9u ng=2
+XMPS vbn ibias vdd vdd sg13_hv_pmos w=10u l=0.9u ng=2          ; 20 uA into NMOS stack
+XMSA nmid nmid vss vss sg13_hv_nmos w=4.8u l=0.45u ng=1           ; output NMOS / 125
+XMSB vbn vbn nmid vss sg13_hv_nmos w=8u l=0.45u ng=1              ; copy of MFN
+XMNS1 nref nref vss vss sg13_hv_nmos w=2u l=0.9u ng=1
+XMPS2 nref ibias vdd vdd sg13_hv_pmos w=10u l=0.9u ng=2
+XMNS2 vbp nref vss vss sg13_hv_nmos w=2u l=0.9u ng=1              ; 20 uA out of PMOS stack
+XMSC pmid pmid vdd vdd sg13_hv_pmos w=19.2u l=0.45u ng=2          ; output PMOS / 125
+XMSD vbp vbp pmid vdd sg13_hv_pmos w=20u l=0.45u ng=2             ; copy of MFP
+
+* MILLER COMPENSATION
+XCCP out cp cap_cmim w=10e-6 l=10e-6                          ; about 1.4 pF
+XRZP cp gp vss rppd w=1e-6 l=12e-6 b=0
+XCCN out cn cap_cmim w=10e-6 l=10e-6
+XRZN cn gn vss rppd w=1e-6 l=12e-6 b=0
+
+* FEEDBACK DIVIDER
+XRF1 out fb vss rppd w=2e-6 l=60e-6 b=0                           ; 8 kohm, gain of 2
+XRF2 fb vss vss rppd w=2e-6 l=60e-6 b=0
+XCFF out fb cap_cmim w=11e-6 l=11e-6                             ; cancels the OTA input pole
+
+* DISABLE
+XMENB enb en vss vss sg13_hv_nmos w=1u l=0.45u ng=1
+XMENB2 enb en vdd vdd sg13_hv_pmos w=2u l=0.45u ng=1
+XMOFFP gp en vdd vdd sg13_hv_pmos w=10u l=0.45u ng=1              ; en low: output PMOS off
+XMOFFN gn enb vss vss sg13_hv_nmos w=5u l=0.45u ng=1              ; en low: output NMOS off
+XCW1 out vss cparasitic c=200f
+XCW2 fb vss cparasitic c=15f
+.ends output_stage

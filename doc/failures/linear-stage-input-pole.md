@@ -1,0 +1,13 @@
+# Phase margin lost to the divider and the OTA input
+
+## What failed
+
+With the Miller capacitors reduced to raise the bandwidth, the phase margin at 220 ohm fell to 44 degrees at typ (loop_gain bench, schematic), under the 50 degree limit.
+
+## Cause
+
+The feedback divider is 8 kohm over 8 kohm, so fb sees 4 kohm. The input transistor of the OTA (160/0.45 um) and the wire load put about 0.3 pF on fb, which makes a pole near 130 MHz. At the 70 MHz crossover of the 220 ohm loop it costs almost 30 degrees.
+
+## Fix
+
+A cap_cmim from out to fb cancels the pole, because the divider then has the same ratio at high frequency as at DC. The first value (0.38 pF) overcompensated. It lowered the closed-loop gain above 20 MHz and took 2 MHz off the 1-dB bandwidth. It is now 0.18 pF (11 um square). At typ the margin is 70 degrees at 220 ohm and the 1-dB bandwidth is 15 MHz.

@@ -33,6 +33,10 @@ Cl out 0 20p
 Vramp out ramp 0
 Iramp ramp 0 pwl(0 0 1u 0 2u -10m 4u -10m 14u 10m 24u -10m)
 
+* A tighter truncation limit, because runs at the default stopped with "timestep too small"
+* at slow comparator decisions.
+.option trtol=3
+
 .control
 tran 2n 24u uic
 let half = v(vdd)[length(v(vdd))-1]/2

@@ -25,6 +25,10 @@ Lbuck lx lmid 56u
 Rbuck lmid out 17.6
 Cl out 0 20p
 
+* A tighter truncation limit, because runs at the default stopped with "timestep too small"
+* at slow comparator decisions.
+.option trtol=3
+
 .control
 tran 1n 12u 0 2n uic
 meas tran idd avg i(vdd) from=6u to=12u

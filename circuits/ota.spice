@@ -1,8 +1,8 @@
 .subckt ota inp inn gp gn en ibias vdd vss
 
 * REFERENCE MIRROR
-XMREF ibias ibias vdd vdd sg13_hv_pmos w=10u l=0.9u ng=2          ; 20 uA in, gm/ID 10
-XMTAIL tail ibias vdd vdd sg13_hv_pmos w=330u l=0.9u ng=33        ; 660 uA tail, sets loop bandwidth
+XMREF ibias ibias vdd vdd sg13_hv_pmos w=10u l=0.9u ng=2          ; 20 uA in, gm/ID 5.6 (gmid_pmos)
+XMTAIL tail ibias vdd vdd sg13_hv_pmos w=330u l=0.9u ng=33        ; 650 uA tail, sets loop bandwidth
 XMPB1 nbias ibias vdd vdd sg13_hv_pmos w=10u l=0.9u ng=2
 XMPB2 ncasc ibias vdd vdd sg13_hv_pmos w=10u l=0.9u ng=2
 XMPB3 nstack ibias vdd vdd sg13_hv_pmos w=10u l=0.9u ng=2
@@ -13,19 +13,19 @@ XMPB4 pcasc pcasc vdd vdd sg13_hv_pmos w=3u l=0.45u ng=1          ; cascode gate
 XMNB4 pstack nbias vss vss sg13_hv_nmos w=4u l=0.9u ng=1
 
 * INPUT PAIR
-XM1 fold1 inn tail vdd sg13_hv_pmos w=160u l=0.45u ng=16          ; gm/ID 15 at 330 uA
+XM1 fold1 inn tail vdd sg13_hv_pmos w=160u l=0.45u ng=16          ; gm/ID 7.6 at 330 uA, 2.5 mS
 XM2 fold2 inp tail vdd sg13_hv_pmos w=160u l=0.45u ng=16
 
 * FOLDING SINKS
-XMN1 fold1 nbias vss vss sg13_hv_nmos w=86u l=0.9u ng=8           ; 430 uA, Vdsat 0.2 V
+XMN1 fold1 nbias vss vss sg13_hv_nmos w=86u l=0.9u ng=8           ; 375 uA, gm/ID 6.5, Vdsat 0.25 V
 XMN2 fold2 nbias vss vss sg13_hv_nmos w=86u l=0.9u ng=8
-XMNC1 left_n ncasc fold1 vss sg13_hv_nmos w=60u l=0.45u ng=6      ; 100 uA branch
+XMNC1 left_n ncasc fold1 vss sg13_hv_nmos w=60u l=0.45u ng=6      ; 47 uA branch, gm/ID 18
 XMNC2 gn ncasc fold2 vss sg13_hv_nmos w=60u l=0.45u ng=6
 
 * SUMMING MIRROR
-XMP1 top1 left_p vdd vdd sg13_hv_pmos w=40u l=0.9u ng=4
+XMP1 top1 left_p vdd vdd sg13_hv_pmos w=40u l=0.9u ng=4           ; gm/ID 6.8, 0.27 V across it
 XMP2 top2 left_p vdd vdd sg13_hv_pmos w=40u l=0.9u ng=4
-XMPC1 left_p pcasc top1 vdd sg13_hv_pmos w=120u l=0.45u ng=12     ; wide, 0.5 V of headroom
+XMPC1 left_p pcasc top1 vdd sg13_hv_pmos w=120u l=0.45u ng=12     ; gm/ID 14, Vdsat 0.13 V
 XMPC2 gp pcasc top2 vdd sg13_hv_pmos w=120u l=0.45u ng=12
 
 * LEFT FLOATING PAIR

@@ -1,15 +1,16 @@
 .subckt output_stage gp gn out fb en ibias vdd vss
 
 * OUTPUT DEVICES
-XMPO out gp vdd vdd sg13_hv_pmos w=2400u l=0.45u ng=200           ; 100 mA source at 0.75 V headroom
-XMNO out gn vss vss sg13_hv_nmos w=600u l=0.45u ng=200            ; 50 mA sink at out 0.25 V
+XMPO out gp vdd vdd sg13_hv_pmos w=2400u l=0.45u ng=200           ; 3.3 mA idle at gm/ID 9, 12 um fingers
+XMNO out gn vss vss sg13_hv_nmos w=600u l=0.45u ng=200            ; 3.2 mA idle at gm/ID 10, 3 um fingers
 
 * CLASS-AB CONTROL
 XMFP gn vbp gp vdd sg13_hv_pmos w=20u l=0.45u ng=2
 XMFN gp vbn gn vss sg13_hv_nmos w=8u l=0.45u ng=1
 
 * TRANSLINEAR STACKS
-* Each stack sets its output device at 125 times the stack current (2.5 mA).
+* Each stack holds a 1/125 copy of its output device. Drain voltage and body effect
+* differ, so the idle current comes out at 165 times the stack current (3.3 mA).
 XMREF ibias ibias vdd vdd sg13_hv_pmos w=10u l=0.9u ng=2
 XMPS vbn ibias vdd vdd sg13_hv_pmos w=10u l=0.9u ng=2          ; 20 uA into NMOS stack
 XMSA nmid nmid vss vss sg13_hv_nmos w=4.8u l=0.45u ng=1           ; output NMOS / 125

@@ -8,8 +8,8 @@ XMRN dn gn vss vss sg13_hv_nmos w=3u l=0.45u ng=1
 * DRAINS HELD AT OUT
 * Each cascode copies a diode whose source sits on out, so the replica drain follows out.
 * The diodes draw and return equal currents at out, so the load path carries no sense current.
-XMPD pcg pcg out vdd sg13_hv_pmos w=3u l=0.45u ng=1               ; 10 uA, 1/4 density of the cascode at 40 uA
-XMPC sense pcg dp vdd sg13_hv_pmos w=12u l=0.45u ng=1
+XMPD pcg pcg out out sg13_hv_pmos w=3u l=0.45u ng=1               ; 10 uA, own well: no body effect
+XMPC sense pcg dp dp sg13_hv_pmos w=12u l=0.45u ng=1               ; own well, same density as XMPD at 40 uA
 XMND ncg ncg out vss sg13_hv_nmos w=1.5u l=0.45u ng=1
 XMNC nret ncg dn vss sg13_hv_nmos w=6u l=0.45u ng=1
 

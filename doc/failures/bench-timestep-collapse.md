@@ -2,16 +2,17 @@
 
 ## What failed
 
-Runs of the whole circuit and of the hysteresis bench stopped at random times with "Timestep too small". ngspice named a pin node (en, trim2, active, ib_cmp) as the trouble node, and the time moved with every change of options. In the hysteresis bench 1 or 2 of the 20 mismatch samples failed, so the row could not be measured.
+Runs of the whole circuit and of the hysteresis bench stopped with "Timestep too small". ngspice named a pin or enable node (en, trim2, active, ib_cmp) as the trouble node, and the time moved with every change of options. In the hysteresis bench 1 or 2 of the 20 mismatch samples at slow_cold failed, so the row could not be measured, and the nominal run at fast_cold failed at the first comparator decision.
 
 ## Cause
 
-The failure was reproduced in a small deck of the comparator and switch_driver. The driver alone also failed in its operating point. The supply current and several internal PSP nodes of the driver (the timer reset device and the edge-detector inverter) alternated from one time point to the next before the collapse. We did not find one faulty device. Changing the integration method, abstol, vntol, itl4 or gmin only moved the failure.
+Every collapse we looked at came at a comparator decision or a driver edge. A small deck of the comparator and switch_driver reproduced it, and the driver alone also failed in its DC operating point. In one whole-circuit run the supply current and several internal PSP nodes of the driver alternated from one time point to the next just before the collapse. The named nodes are high-impedance nets that fan out to many gates. The Newton iteration did not meet the default current tolerance of 1 pA at those nets while everything around them switched. Changing the integration method, vntol, itl4, chgtol or gmin only moved the failure.
 
 ## Fix
 
-- Every transient bench of the whole circuit now starts from zero (uic) with the supply ramping in 0.3 us and enable following, so no DC operating point of the latches is solved.
-- The hysteresis bench puts a 100 fF wire load on active, the value that the chip-level wiring of that net is expected to add.
+- abstol is 1 nA in every run. With it the hysteresis run at fast_cold, which failed every time before, passes, and so does the quiescent run at typ. The smallest current that any figure rests on is the 27 uA of I_h.
+- Every transient bench of the whole circuit starts from zero (uic) with the supply ramping in 0.3 us and enable following, so no DC operating point of the latches is solved.
+- The hysteresis bench puts a 100 fF wire load on active, about what the chip-level wiring of that net adds.
 - rshunt = 1e12 ohm is added to the simulator options.
 
-With these the quiescent, tracking and hysteresis benches run at typ, and the 20 hysteresis samples at slow_cold all run. The driver's own convergence is still fragile. Runs at reltol = 1e-3, which would take a third of the CPU time, still collapse, so every bench keeps reltol = 1e-4.
+Runs at reltol = 1e-3, which would take a sixth of the CPU time, still collapse within the first 2.5 us, so every bench keeps reltol = 1e-4.

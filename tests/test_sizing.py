@@ -229,12 +229,15 @@ def test_delay_rows_map_edges_by_parity():
     for name, _, _, stages in delay.chains():
         values.update({f"{name}_a": 100e-12, f"{name}_b": 300e-12, f"{name}_r": 50e-12, f"{name}_f": 70e-12})
     rows = {(row[0], row[1]): row for row in delay.table_rows(values)}
-    odd = rows[("pmos_switch", 4)]  # 5 stages: first output edge rises
-    even = rows[("nmos_switch", 4)]  # 4 stages: first output edge falls
-    assert (odd[2], odd[5], odd[6]) == (5, pytest.approx(100), pytest.approx(300))
-    assert (even[2], even[5], even[6]) == (4, pytest.approx(300), pytest.approx(100))
-    assert (odd[7], odd[8]) == (pytest.approx(50), pytest.approx(70))
-    assert odd[4] == pytest.approx(2 * 4 ** 4)
+    stages = {(load, taper): count for _, load, taper, count in delay.chains()}
+    odd = next(key for key, count in stages.items() if count % 2 == 1 and key[0] != "fo4")
+    even = next(key for key, count in stages.items() if count % 2 == 0)
+
+    # odd chain: the first output edge rises; even chain: it falls
+    assert (rows[odd][2], rows[odd][5], rows[odd][6]) == (stages[odd], pytest.approx(100), pytest.approx(300))
+    assert (rows[even][2], rows[even][5], rows[even][6]) == (stages[even], pytest.approx(300), pytest.approx(100))
+    assert (rows[odd][7], rows[odd][8]) == (pytest.approx(50), pytest.approx(70))
+    assert rows[odd][4] == pytest.approx(2 * odd[1] ** (stages[odd] - 1))
 
 
 def test_delay_rows_reject_negative_delay():

@@ -70,7 +70,8 @@ transistor runs.
      - The quiescent budget left out the ripple that the linear stage sources at idle.
      - moderate
      - Budget the ripple term, about a quarter of the band.
-     - quiescent bench, compared with the block sum in the README.
+     - quiescent bench: 5.67 mA at typ. The block split in the README shows 1.8 mA of
+       idle ripple sourced by the linear stage, against 1.4 mA budgeted.
    * - F7
      - At 220 ohm the output-stage gain rises ten times and the margin was 0 to 9 degrees
        above the limit.
@@ -82,7 +83,10 @@ transistor runs.
      - Ten tracking runs of up to 10 minutes each do not fit CI.
      - moderate
      - One tracking run must stay under 5 minutes of CPU.
-     - CPU time of each bench printed by CI.
+     - ``make check`` prints the analysis time of every run. One tracking run took
+       197 s at fast_cold with two runs at once, but 268 to 422 s with eight at once
+       in a full run, so the budget is not held under full load. Listed in
+       signoff/pending as tracking_cpu.
    * - R1
      - The bandwidth row of the locked configuration is judged on the schematic with
        wire loads, while the specification asks for 10 MHz on the extracted core. Layout

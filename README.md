@@ -15,30 +15,39 @@ hilotrack is a hybrid envelope-tracking supply modulator for the power amplifier
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/hilotrack.toml` on 2026-12-19, on the schematic with estimated wire loads (no layout is drawn yet). The tracking figures use the test waveform 0.625 + 0.5 sin(2 pi 500 kHz t) V into 22 ohm with 20 pF, trim at mid-code 100.
+Every figure below comes from one `make check` run (`signoff run signoff/hilotrack.toml`) on a clean clone of commit b97f724, 2026-12-19, on the schematic with estimated wire loads. No layout is drawn yet, so no figure is extracted. The tracking figures use the test waveform 0.625 + 0.5 sin(2 pi 500 kHz t) V into 22 ohm with 20 pF, trim at mid-code 100.
 
 | Row | Limit | typ | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|---|
-| Buck share of the load current (%) | at least 50 | 69.0 | 61.1 | 60.6 | 79.0 | 78.6 |
-| Tracking error, peak (mV) | at most 50 | 19.5 | 17.1 | 26.5 | 14.0 | 21.7 |
-| Efficiency (%) | at least 45 | 54.9 | 58.0 | 59.8 | 49.2 | 51.4 |
+| Buck share of the load current (%) | at least 50 | 69.1 | 61.3 | 60.7 | 79.2 | 78.7 |
+| Tracking error, peak (mV) | at most 50 | 19.6 | 17.1 | 26.5 | 14.0 | 21.7 |
+| Efficiency (%) | at least 45 | 54.9 | 58.0 | 59.9 | 49.1 | 51.3 |
 | Average f_sw (MHz) | 0.5 to 2 | 1.0 | 1.0 | 1.0 | 1.5 | 1.5 |
 | 1-dB bandwidth, 22 ohm (MHz) | at least 10 | 14.9 | 15.1 | 10.6 | 20.1 | 14.3 |
 | Phase margin, 22 ohm (deg) | at least 50 | 99.8 | 106.7 | 97.0 | 104.1 | 96.0 |
 | Phase margin, 220 ohm (deg) | at least 50 | 69.8 | 80.2 | 68.7 | 74.0 | 62.7 |
 | Bias start-up, worst case (us) | at most 5 | 0.11 | 0.13 | 0.13 | 0.09 | 0.10 |
-| Output ripple at f_sw (mV, stretch) | at most 10 | 8.0 | 6.7 | 12.5 | 4.8 | 9.3 |
+| Output ripple at f_sw (mV, stretch) | at most 10 | 8.0 | 6.7 | 12.5 | 4.8 | 9.4 |
+| Dead time, shorter transition (ns) | 3 to 6, each transition | 4.1 | 4.9 | 5.1 | 3.3 | 3.5 |
+| Forced pulse (ns) | 40 to 60 | 50.2 | 49.5 | 51.9 | 48.6 | 50.3 |
+| Driver delay, cmp to lx (ns) | at most 25 | 5.9 | 6.7 | 7.5 | 4.6 | 5.2 |
+
+The last three rows are the project's own, from the driver budget. The others are the specification's.
 
 | Row | Limit | Figure |
 |---|---|---|
-| Hysteresis band within 25% of 11.2 mA, 20 mismatch samples at slow_cold | 19 of 20 | 20 of 20, band 10.0 to 11.4 mA |
-| Quiescent supply current, typ, no load, 0.625 V input | at most 16 mA | 5.69 mA |
+| Hysteresis band within 25% of 11.2 mA, 20 mismatch samples at slow_cold | 19 of 20 | 20 of 20, band 9.6 to 10.9 mA |
+| Quiescent supply current, typ, no load, 0.625 V input | at most 16 mA | 5.67 mA |
 | Model against transistors, average f_sw | at most 15% | not built |
 | Efficiency on an LTE envelope, model (stretch) | at least 50% | not built |
 
-The quiescent figure compares with the block budget as expected. The blocks draw about 4.2 mA of bias, and the linear stage sources about a quarter of the 11.2 mA band while the idle inductor current is negative (1.4 mA), which gives 5.6 mA against 5.69 mA measured.
+The quiescent figure splits as follows by block, from the same bench at typ with a separate supply source for each block (a scratch copy of the deck, schematic): linear stage 4.92 mA, switch_driver 0.37 mA, comparator 0.21 mA, replica_sense 0.10 mA, bias 0.07 mA. At its DC operating point (loop_gain bench) the linear stage draws about 3.1 mA. The remaining 1.8 mA is the buck ripple that it sources while the idle inductor current is negative, against 1.4 mA in the budget.
 
 The 1-dB bandwidth requirement applies to the extracted core. The figures above are schematic figures and stand in until the core is drawn.
+
+Without mismatch the band (`make hysteresis-corners`, runs/hysteresis_corners.txt) reads 11.18 mA at typ and lies between 10.26 mA (slow_hot) and 12.17 mA (fast_cold).
+
+`make check` prints the analysis time that ngspice reports for every run. One tracking run (12 us of the whole circuit) took 268 to 422 s in the run above, with eight runs sharing the machine, and 197 s at fast_cold with two runs at once. The budget is 5 minutes a run, so the fast corners are over it under full load (listed in signoff/pending). The whole `make check` took 10.7 minutes of wall time on 8 cores.
 
 ## Running
 
@@ -65,7 +74,7 @@ Longer runs are make targets whose results are committed:
 
 | Block | File | Contents |
 |---|---|---|
-| ota | circuits/ota.spice | PMOS-input folded cascode, 660 uA tail, floating class-AB copy in the summing branch |
+| ota | circuits/ota.spice | PMOS-input folded cascode, 650 uA tail, floating class-AB copy in the summing branch |
 | output_stage | circuits/output_stage.spice | 2.4 mm PMOS and 0.6 mm NMOS output devices, translinear class-AB control, Miller capacitors, 8k/8k divider with a feed-forward capacitor |
 | replica_sense | circuits/replica_sense.spice | one-finger replicas of each output device (1:200), drains held at out by matched diode-cascode pairs, 1 kohm to vss on each side |
 | comparator | circuits/comparator.spice | PMOS pair with cross-coupled load, I_h = (6 + code) x 2.7 uA steered into sense or sref by cmp |

@@ -83,10 +83,10 @@ transistor runs.
      - Ten tracking runs of up to 10 minutes each do not fit CI.
      - moderate
      - One tracking run must stay under 5 minutes of CPU.
-     - ``make check`` prints the analysis time of every run. One tracking run took
-       197 s at fast_cold with two runs at once, but 268 to 422 s with eight at once
-       in a full run, so the budget is not held under full load. Listed in
-       signoff/pending as tracking_cpu.
+     - ``make check`` prints the analysis time of every run. With eight runs at once,
+       one tracking run took 146 to 215 s in one full run and 268 to 422 s in another
+       of the same circuits, so the budget has no margin. Listed in signoff/pending
+       as tracking_cpu.
    * - R1
      - The bandwidth row of the locked configuration is judged on the schematic with
        wire loads, while the specification asks for 10 MHz on the extracted core. Layout

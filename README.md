@@ -47,7 +47,7 @@ The 1-dB bandwidth requirement applies to the extracted core. The figures above 
 
 Without mismatch the band (`make hysteresis-corners`, runs/hysteresis_corners.txt) reads 11.18 mA at typ and lies between 10.26 mA (slow_hot) and 12.17 mA (fast_cold).
 
-`make check` prints the analysis time that ngspice reports for every run. One tracking run (12 us of the whole circuit) took 268 to 422 s in the run above, with eight runs sharing the machine, and 197 s at fast_cold with two runs at once. The budget is 5 minutes a run, so the fast corners are over it under full load (listed in signoff/pending). The whole `make check` took 10.7 minutes of wall time on 8 cores.
+`make check` prints the analysis time that ngspice reports for every run. One tracking run (12 us of the whole circuit) took 268 to 422 s in the run above and 146 to 215 s in a later clean-clone run of commit 0bc4012 with the same circuits, both with eight runs sharing the machine. The budget is 5 minutes a run, so it holds only when the machine runs at the later speed (listed in signoff/pending). The whole `make check` took 10.7 and 7 minutes of wall time on 8 cores.
 
 ## Running
 

@@ -10,7 +10,8 @@ Every collapse we looked at came at a comparator decision or a driver edge. A sm
 
 ## Fix
 
-- abstol is 1 nA in every run. With it the hysteresis run at fast_cold, which failed every time before, passes, and so does the quiescent run at typ. The smallest current that any figure rests on is the 27 uA of I_h.
+- abstol is 1 nA in every run. With it the hysteresis run at fast_cold, which failed every time before, passes. The smallest current that any figure rests on is the 27 uA of I_h.
+- The quiescent and hysteresis benches set trtol = 3. With abstol alone the quiescent run at typ and one of the 20 hysteresis samples still collapsed in a full run. trtol = 3 is not set for the tracking bench, because it made each tracking run take over 5 minutes of CPU, and the tracking runs have not collapsed at the default.
 - Every transient bench of the whole circuit starts from zero (uic) with the supply ramping in 0.3 us and enable following, so no DC operating point of the latches is solved.
 - The hysteresis bench puts a 100 fF wire load on active, about what the chip-level wiring of that net adds.
 - rshunt = 1e12 ohm is added to the simulator options.

@@ -4,7 +4,6 @@ closed-loop response of the linear stage into 22 ohm
 Vdd vdd 0 {vdd}
 Ven active 0 {vdd}
 XBIAS active ready ib_ota ib_out ib_rep ib_cmp ib_drv vdd 0 bias
-XLOAD1 ib_rep ib_rep vdd vdd sg13_hv_pmos w=10u l=0.9u ng=2
 XLOAD2 ib_cmp ib_cmp vdd vdd sg13_hv_pmos w=10u l=2u ng=2
 XLOAD3 ib_drv ib_drv vdd vdd sg13_hv_pmos w=8u l=2u ng=1
 
@@ -13,7 +12,8 @@ Venv envs 0 dc 0.625 ac 1
 Rsrc envs env 50
 
 .include circuits/linear_stage.spice
-XLIN env out fb gp gn active ib_ota ib_out vdd 0 linear_stage
+XLIN env out fb gp gn dp dn active ib_ota ib_out vdd 0 linear_stage
+XREP dp dn out sense sref active ib_rep vdd 0 replica_sense
 
 * LOAD RETURNED TO 1.25 V
 Rl out ret 22

@@ -19,8 +19,8 @@ Rt0 trim0 0 1k
 
 * DEVICE UNDER TEST
 .include circuits/linear_stage.spice
-XLIN env out fb gp gn active ib_ota ib_out vdd 0 linear_stage
-XREP gp gn out sense sref active ib_rep vdd 0 replica_sense
+XLIN env out fb gp gn dp dn active ib_ota ib_out vdd 0 linear_stage
+XREP dp dn out sense sref active ib_rep vdd 0 replica_sense
 XCMP sense sref trim2 trim1 trim0 cmp active ib_cmp vdd 0 comparator
 XBIAS active ready ib_ota ib_out ib_rep ib_cmp ib_drv vdd 0 bias
 XDRVLOAD ib_drv ib_drv vdd vdd sg13_hv_pmos w=10u l=0.9u ng=2

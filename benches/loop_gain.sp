@@ -5,7 +5,6 @@ loop gain of the linear stage, broken at fb
 Vdd vdd 0 {vdd}
 Ven active 0 {vdd}
 XBIAS active ready ib_ota ib_out ib_rep ib_cmp ib_drv vdd 0 bias
-XLOAD1 ib_rep ib_rep vdd vdd sg13_hv_pmos w=10u l=0.9u ng=2
 XLOAD2 ib_cmp ib_cmp vdd vdd sg13_hv_pmos w=10u l=2u ng=2
 XLOAD3 ib_drv ib_drv vdd vdd sg13_hv_pmos w=8u l=2u ng=1
 
@@ -15,7 +14,8 @@ Rsrc envs env 50
 
 * LINEAR STAGE, LOOP OPEN AT THE OTA INPUT
 XOTA env inn gp gn active ib_ota vdd 0 ota
-XOUT gp gn out fb active ib_out vdd 0 output_stage
+XOUT gp gn out fb dp dn active ib_out vdd 0 output_stage
+XREP dp dn out sense sref active ib_rep vdd 0 replica_sense
 Vinj fb inn dc 0 ac 1
 
 * LOAD RETURNED TO 1.25 V

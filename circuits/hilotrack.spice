@@ -1,8 +1,8 @@
 .include linear_stage.spice
 
 .subckt hilotrack env out lx en trim2 trim1 trim0 vdd vss
-XLIN env out fb gp gn active ib_ota ib_out vdd vss linear_stage
-XREP gp gn out sense sref active ib_rep vdd vss replica_sense
+XLIN env out fb gp gn dp dn active ib_ota ib_out vdd vss linear_stage
+XREP dp dn out sense sref active ib_rep vdd vss replica_sense
 XCMP sense sref trim2 trim1 trim0 cmp active ib_cmp vdd vss comparator
 XDRV cmp en ready lx active ib_drv vdd vss switch_driver
 XBIAS active ready ib_ota ib_out ib_rep ib_cmp ib_drv vdd vss bias

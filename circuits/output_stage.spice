@@ -1,8 +1,13 @@
-.subckt output_stage gp gn out fb en ibias vdd vss
+.subckt output_stage gp gn out fb dp dn en ibias vdd vss
 
 * OUTPUT DEVICES
 XMPO out gp vdd vdd sg13_hv_pmos w=2400u l=0.45u ng=200           ; 3.3 mA idle at gm/ID 9, 12 um fingers
 XMNO out gn vss vss sg13_hv_nmos w=600u l=0.45u ng=200            ; 3.2 mA idle at gm/ID 10, 3 um fingers
+
+* REPLICAS, 1:200
+* One finger of each output device, drawn inside its array, so the ratio holds finger for finger.
+XMRP dp gp vdd vdd sg13_hv_pmos w=12u l=0.45u ng=1
+XMRN dn gn vss vss sg13_hv_nmos w=3u l=0.45u ng=1
 
 * CLASS-AB CONTROL
 XMFP gn vbp gp vdd sg13_hv_pmos w=20u l=0.45u ng=2

@@ -1,12 +1,8 @@
-.subckt replica_sense gp gn out sense sref en ibias vdd vss
+.subckt replica_sense dp dn out sense sref en ibias vdd vss
 
-* REPLICAS, 1:200
-* One finger of each output device, so the ratio holds finger for finger.
-XMRP dp gp vdd vdd sg13_hv_pmos w=12u l=0.45u ng=1
-XMRN dn gn vss vss sg13_hv_nmos w=3u l=0.45u ng=1
-
-* DRAINS HELD AT OUT
-* Each cascode copies a diode whose source sits on out, so the replica drain follows out.
+* REPLICA DRAINS HELD AT OUT
+* The replicas are fingers of the output arrays in output_stage. Each cascode copies a
+* diode whose source sits on out, so the replica drain follows out.
 * The diodes draw and return equal currents at out, so the load path carries no sense current.
 XMPD pcg pcg out out sg13_hv_pmos w=3u l=0.45u ng=1               ; 10 uA, own well: no body effect
 XMPC sense pcg dp dp sg13_hv_pmos w=12u l=0.45u ng=1               ; own well, same density as XMPD at 40 uA

@@ -2,7 +2,7 @@ CONFIG := signoff/hilotrack.toml
 CORNERS := typ slow_cold slow_hot fast_cold fast_hot
 PYTHON ?= python3
 
-.PHONY: tracking test check signoff sizing hysteresis-corners clean
+.PHONY: tracking test check signoff sizing layout hysteresis-corners clean
 
 # main job: the whole circuit on the test waveform at typ
 tracking:
@@ -12,7 +12,7 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # what CI runs
-check: test signoff
+check: test layout signoff
 
 signoff:
 	@signoff run $(CONFIG); status=$$?; \
@@ -22,6 +22,10 @@ signoff:
 	echo "== signoff/pending"; \
 	cat signoff/pending; \
 	exit $$status
+
+# GDS of the drawn core, one file a cell in build/layout
+layout:
+	$(PYTHON) layout/core.py
 
 sizing:
 	$(PYTHON) sizing/gmid.py

@@ -27,8 +27,4 @@ XMBN2 pcg bn vss vss sg13_hv_nmos w=2u l=0.9u ng=1                ; 10 uA out of
 
 * DISABLE
 XMEN ibias en vdd vdd sg13_hv_pmos w=2u l=0.45u ng=1
-XCW1 sense vss cparasitic c=20f
-XCW2 sref vss cparasitic c=20f
-XCW3 dp vss cparasitic c=10f
-XCW4 dn vss cparasitic c=10f
 .ends replica_sense

@@ -55,7 +55,4 @@ XMSP inp lo ih vdd sg13_hv_pmos w=4u l=0.45u ng=1
 XMSN inn hi ih vdd sg13_hv_pmos w=4u l=0.45u ng=1
 
 XMEN ibias en vdd vdd sg13_hv_pmos w=2u l=0.45u ng=1
-XCW1 a vss cparasitic c=10f
-XCW2 b vss cparasitic c=10f
-XCW3 o1 vss cparasitic c=10f
 .ends comparator

@@ -18,20 +18,20 @@ def devices(text):
     return table
 
 
-def strip(table, order, dummies=1):
+def strip(table, order, dummies=1, unit=None):
     """One diffusion strip of fingers, in `order` (device names, one per finger).
     Each finger is turned so that neighbours share their source or drain, with
     sources at the ends where the order allows it. A dummy finger closes each end
-    with its gate and both sides on the end net, so that LVS drops it."""
+    with its gate and both sides on the end net, so that LVS drops it. `unit` draws
+    a device as fingers of that width in place of its schematic ng."""
     first = table[order[0]]
     kind = first["kind"]
-    w = first["w"] / first["ng"]
+    w = unit or first["w"] / first["ng"]
     l = first["l"]
     for name in order:
         device = table[name]
-        assert device["kind"] == kind and abs(device["w"] / device["ng"] - w) < 1e-6 and device["l"] == l, name
-    for name in set(order):
-        assert order.count(name) == table[name]["ng"], name
+        assert device["kind"] == kind and device["l"] == l, name
+        assert unit or abs(device["w"] / device["ng"] - w) < 1e-6, name
 
     best = None
     for start in ("s", "d"):
@@ -55,7 +55,28 @@ def strip(table, order, dummies=1):
     gates = [table[n]["g"] for n in order]
     regions = [regions[0]] * dummies + regions + [regions[-1]] * dummies
     gates = [regions[0]] * dummies + gates + [regions[-1]] * dummies
-    return Mos(kind, w, l, gates, regions)
+    element = Mos(kind, w, l, gates, regions)
+    element.names = [None] * dummies + list(order) + [None] * dummies
+    return element
+
+
+def check(table, plan):
+    """Every device of the table is drawn, with its total width within 1%."""
+    drawn = {}
+    for group in plan.groups:
+        for row in group.rows:
+            for element in row.elements:
+                inner = getattr(element, "inner", element)
+                for name in getattr(inner, "names", []):
+                    if name:
+                        drawn[name] = drawn.get(name, 0.0) + inner.w
+                if isinstance(inner, Rppd):
+                    drawn[inner.name] = drawn.get(inner.name, 0.0) + inner.l
+    for name, device in table.items():
+        size = device["l"] if device["kind"] == "r" else device["w"]
+        assert name in drawn, f"{plan.name}: {name} is not drawn"
+        assert abs(drawn[name] - size) <= 0.01 * size, f"{plan.name}: {name} drawn {drawn[name]}, wants {size}"
+    return plan
 
 
 def single(table, name, dummies=1):
@@ -65,7 +86,9 @@ def single(table, name, dummies=1):
 def resistor(table, name, flip=False):
     device = table[name]
     a, b = device["d"], device["s"]
-    return Rppd(device["w"], device["l"], *((b, a) if flip else (a, b)))
+    element = Rppd(device["w"], device["l"], *((b, a) if flip else (a, b)))
+    element.name = name
+    return element
 
 
 # REPLICA_SENSE
@@ -101,11 +124,81 @@ def replica_sense():
                  strip(t, ["XMBP", "XMREF", "XMREF", "XMBP2"]), single(t, "XMEN")]),
         ]),
     ]
-    return Plan("replica_sense", groups, "dp dn out sense sref en ibias vdd vss".split())
+    return check(t, Plan("replica_sense", groups, "dp dn out sense sref en ibias vdd vss".split()))
+
+
+# COMPARATOR
+
+COMPARATOR = devices("""
+XMREF  p ibias ibias  vdd  vdd  10   2    2
+XMTAIL p tail  ibias  vdd  vdd  20   2    4
+XM1    p a     inp    tail vdd  80   0.9  8
+XM2    p b     inn    tail vdd  80   0.9  8
+XM3    n a     a      vss  vss  4    3.6  1
+XM4    n b     b      vss  vss  4    3.6  1
+XM5    n a     b      vss  vss  4    3.6  1
+XM6    n b     a      vss  vss  4    3.6  1
+XM7    n c     a      vss  vss  8    0.9  1
+XM8    n o1    b      vss  vss  8    0.9  1
+XM9    p c     c      vdd  vdd  16   0.9  2
+XM10   p o1    c      vdd  vdd  16   0.9  2
+XMOFF  p o1    en     vdd  vdd  2    0.45 1
+XI1P   p hi    o1     vdd  vdd  4    0.45 1
+XI1N   n hi    o1     vss  vss  2    0.45 1
+XI2P   p lo    hi     vdd  vdd  4    0.45 1
+XI2N   n lo    hi     vss  vss  2    0.45 1
+XI3P   p cmp   lo     vdd  vdd  12   0.45 2
+XI3N   n cmp   lo     vss  vss  6    0.45 1
+XMH0   p h0    ibias  vdd  vdd  8.06 2    1
+XMH1   p h1    ibias  vdd  vdd  1.34 2    1
+XMH2   p h2    ibias  vdd  vdd  2.69 2    1
+XMH4   p h4    ibias  vdd  vdd  5.38 2    1
+XMS0   p ih    vss    h0   vdd  2    0.45 1
+XMS1   p ih    t0b    h1   vdd  2    0.45 1
+XMS2   p ih    t1b    h2   vdd  2    0.45 1
+XMS4   p ih    t2b    h4   vdd  2    0.45 1
+XT0P   p t0b   trim0  vdd  vdd  2    0.45 1
+XT0N   n t0b   trim0  vss  vss  1    0.45 1
+XT1P   p t1b   trim1  vdd  vdd  2    0.45 1
+XT1N   n t1b   trim1  vss  vss  1    0.45 1
+XT2P   p t2b   trim2  vdd  vdd  2    0.45 1
+XT2N   n t2b   trim2  vss  vss  1    0.45 1
+XMSP   p inp   lo     ih   vdd  4    0.45 1
+XMSN   p inn   hi     ih   vdd  4    0.45 1
+XMEN   p ibias en     vdd  vdd  2    0.45 1
+""")
+UNIT = 1.345            # I_h unit finger, 2.7 uA
+
+
+def comparator():
+    t = COMPARATOR
+    pair_a = ["XM1", "XM1", "XM2", "XM2", "XM2", "XM2", "XM1", "XM1"]
+    pair_b = ["XM2", "XM2", "XM1", "XM1", "XM1", "XM1", "XM2", "XM2"]
+    groups = [
+        Group("n", "vss", [
+            Row([strip(t, ["XM3", "XM5"]), strip(t, ["XM6", "XM4"])]),
+            Row([strip(t, ["XM7", "XM8"]), single(t, "XI1N"), single(t, "XI2N"), single(t, "XI3N"),
+                 strip(t, ["XT0N", "XT1N"]), single(t, "XT2N")]),
+        ]),
+        Group("p", "vdd", [
+            Row([strip(t, ["XM9", "XM9", "XM10", "XM10"]), single(t, "XMOFF"), single(t, "XI1P"),
+                 single(t, "XI2P"), single(t, "XI3P"), single(t, "XMEN")]),
+            Row([strip(t, pair_a)]),
+            Row([strip(t, pair_b)]),
+            Row([strip(t, ["XMH0", "XMH0", "XMH4", "XMH4", "XMH2", "XMH2", "XMH1"], unit=UNIT)]),
+            Row([strip(t, ["XMTAIL", "XMTAIL", "XMREF", "XMREF", "XMTAIL", "XMTAIL"])]),
+            Row([strip(t, ["XMH0", "XMH0", "XMH4", "XMH4", "XMH0", "XMH0"], unit=UNIT)]),
+            Row([strip(t, ["XMS0", "XMS1"]), strip(t, ["XMS2", "XMS4"]), strip(t, ["XMSP", "XMSN"]),
+                 strip(t, ["XT0P", "XT1P"]), single(t, "XT2P")]),
+        ]),
+    ]
+    ports = "inp inn trim2 trim1 trim0 cmp en ibias vdd vss".split()
+    return check(t, Plan("comparator", groups, ports))
 
 
 CELLS = {
     "replica_sense": replica_sense,
+    "comparator": comparator,
 }
 
 

@@ -241,6 +241,31 @@ class OwnWell:
             canvas.contacts_in(x + bx - self.BAR / 2, y, x + bx + self.BAR / 2, y + w)
 
 
+class Tap:
+    """A well or substrate tie bar in a row."""
+
+    BAR = 0.42
+
+    def __init__(self, kind, net, height):
+        self.kind = kind
+        self.net = net
+        self.w = snap(max(height, 1.0))
+        self.width = self.BAR
+        self.bottom = 0.0
+        self.top = self.w
+        self.extent = (-0.1, self.w + 0.1)
+
+    def pins(self):
+        return [(snap(self.BAR / 2), self.net, "below")]
+
+    def draw(self, canvas, x, y):
+        canvas.rect("activ", x, y, x + self.BAR, y + self.w)
+        canvas.rect("metal1", x, y, x + self.BAR, y + self.w)
+        canvas.contacts_in(x, y, x + self.BAR, y + self.w)
+        if self.kind == "n":
+            canvas.rect("psd", x - 0.1, y - 0.1, x + self.BAR + 0.1, y + self.w + 0.1)
+
+
 class Spacer:
     """Empty room in a row."""
 
@@ -268,12 +293,19 @@ class Row:
 
 class Group:
     """Rows of one well type inside one guard ring: a substrate-tie ring for "n",
-    an n-well with its tie ring for "p". `body` is the ring's net."""
+    an n-well with its tie ring for "p". `body` is the ring's net. Rows in an
+    n-well get a tie at each end as well, to keep every PMOS within the 20 um
+    latch-up distance of a tie."""
 
     def __init__(self, kind, body, rows):
         self.kind = kind
         self.body = body
         self.rows = rows
+        if kind == "p":
+            for row in rows:
+                height = min(4.0, max(getattr(e, "w", 1.0) for e in row.elements))
+                row.elements = [Tap("p", body, height)] + row.elements + [Tap("p", body, height)]
+                row.width = sum(e.width for e in row.elements) + row.gap * (len(row.elements) - 1)
 
 
 RING = 0.42           # tie ring diffusion width

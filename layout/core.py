@@ -4,7 +4,7 @@ import sys
 import gdstk
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from draw import Group, Mos, OwnWell, Plan, Row, Rppd, Spacer  # noqa: E402
+from draw import Canvas, Cmim, Group, Mos, OwnWell, Plan, PowerArray, Row, Rppd, Spacer, snap  # noqa: E402
 
 OUT = os.path.join("build", "layout")
 
@@ -60,9 +60,9 @@ def strip(table, order, dummies=1, unit=None):
     return element
 
 
-def check(table, plan):
+def check(table, plan, elsewhere=None):
     """Every device of the table is drawn, with its total width within 1%."""
-    drawn = {}
+    drawn = dict(elsewhere or {})
     for group in plan.groups:
         for row in group.rows:
             for element in row.elements:
@@ -72,6 +72,8 @@ def check(table, plan):
                         drawn[name] = drawn.get(name, 0.0) + inner.w
                 if isinstance(inner, Rppd):
                     drawn[inner.name] = drawn.get(inner.name, 0.0) + inner.l
+                if isinstance(inner, Cmim):
+                    drawn[inner.name] = drawn.get(inner.name, 0.0) + inner.w
     for name, device in table.items():
         size = device["l"] if device["kind"] == "r" else device["w"]
         assert name in drawn, f"{plan.name}: {name} is not drawn"
@@ -81,6 +83,30 @@ def check(table, plan):
 
 def single(table, name, dummies=1):
     return strip(table, [name] * table[name]["ng"], dummies)
+
+
+def ladder(table, names, segments):
+    """Resistors of equal width cut into series segments and interleaved, so that
+    their ratio holds along any gradient."""
+    chains = []
+    for name in names:
+        device = table[name]
+        nodes = [device["d"]] + [f"{name.lower()}_{k}" for k in range(1, segments)] + [device["s"]]
+        chain = []
+        for k in range(segments):
+            a, b = nodes[k], nodes[k + 1]
+            element = Rppd(device["w"], device["l"] / segments, *((a, b) if k % 2 == 0 else (b, a)))
+            element.name = name
+            chain.append(element)
+        chains.append(chain)
+    return [chain[k] for k in range(segments) for chain in chains]
+
+
+def capacitor(table, name):
+    device = table[name]
+    element = Cmim(device["w"], device["l"], device["d"], device["s"])
+    element.name = name
+    return element
 
 
 def resistor(table, name, flip=False):
@@ -196,9 +222,189 @@ def comparator():
     return check(t, Plan("comparator", groups, ports))
 
 
+# OUTPUT_STAGE
+
+OUTPUT_STAGE = devices("""
+XMPO   p out   gp     vdd  vdd  2400 0.45 200
+XMNO   n out   gn     vss  vss  600  0.45 200
+XMRP   p dp    gp     vdd  vdd  12   0.45 1
+XMRN   n dn    gn     vss  vss  3    0.45 1
+XMFP   p gn    vbp    gp   vdd  20   0.45 2
+XMFN   n gp    vbn    gn   vss  8    0.45 1
+XMREF  p ibias ibias  vdd  vdd  10   0.9  2
+XMPS   p vbn   ibias  vdd  vdd  10   0.9  2
+XMSA   n nmid  nmid   vss  vss  4.8  0.45 1
+XMSB   n vbn   vbn    nmid vss  8    0.45 1
+XMNS1  n nref  nref   vss  vss  2    0.9  1
+XMPS2  p nref  ibias  vdd  vdd  10   0.9  2
+XMNS2  n vbp   nref   vss  vss  2    0.9  1
+XMSC   p pmid  pmid   vdd  vdd  19.2 0.45 2
+XMSD   p vbp   vbp    pmid vdd  20   0.45 2
+XCCP   c out   -      cp   -    10   10   1
+XRZP   r cp    vss    gp   vss  1    12   1
+XCCN   c out   -      cn   -    10   10   1
+XRZN   r cn    vss    gn   vss  1    12   1
+XRF1   r out   vss    fb   vss  2    60   1
+XRF2   r fb    vss    vss  vss  2    60   1
+XCFF   c out   -      fb   -    11   11   1
+XMENB  n enb   en     vss  vss  1    0.45 1
+XMENB2 p enb   en     vdd  vdd  2    0.45 1
+XMOFFP p gp    en     vdd  vdd  10   0.45 1
+XMOFFN n gn    enb    vss  vss  5    0.45 1
+""")
+
+
+def array_rows(fingers, rows=3):
+    """Unit codes for an output device of `fingers` fingers and its one replica
+    finger. The replica's unit sits at the middle of the middle row; when the
+    count of real fingers is odd, one unit at a row end holds a dummy finger."""
+    units = (fingers + 2) // 2
+    middle = units // rows
+    middle += 1 - middle % 2
+    rest = units - middle
+    counts = [rest - rest // 2, middle, rest // 2]
+    layout = []
+    for r, count in enumerate(counts):
+        if r == 1:
+            codes = ["OO"] * (count // 2) + ["OR"] + ["OO"] * (count // 2)
+        elif r == 0 and (fingers + 1) % 2:
+            codes = ["DO"] + ["OO"] * (count - 1)
+        else:
+            codes = ["OO"] * count
+        layout.append(["DD"] + codes + ["DD"])
+    return layout
+
+
+def output_array(table, device, replica, gate, drain, source, replica_drain):
+    main, copy = table[device], table[replica]
+    w = main["w"] / main["ng"]
+    assert abs(copy["w"] / copy["ng"] - w) < 1e-6 and copy["l"] == main["l"], replica
+    rows = array_rows(main["ng"])
+    array = PowerArray(main["kind"], w, main["l"], rows,
+                       dict(gate=gate, drain=drain, source=source, replica=replica_drain))
+    outputs = sum(code.count("O") for row in rows for code in row)
+    return array, {device: outputs * w, replica: w}
+
+
+def output_stage():
+    t = OUTPUT_STAGE
+    canvas = Canvas("output_stage")
+
+    # OUTPUT ARRAYS
+    nmos, drawn_n = output_array(t, "XMNO", "XMRN", "gn", "out", "vss", "dn")
+    pmos, drawn_p = output_array(t, "XMPO", "XMRP", "gp", "out", "vdd", "dp")
+    gap = 3.0
+    n_buses, n_replicas, n_feeds = nmos.draw(canvas, 0.0, 0.0)
+    p_buses, p_replicas, p_feeds = pmos.draw(canvas, 0.0, nmos.height + gap)
+    width = max(nmos.width, pmos.width)
+    top = nmos.height + gap + pmos.height
+
+    # Metal4 straps over both arrays: out over both, vdd over the PMOS, vss over the NMOS
+    keep_out = [(x - 2.0, x + 2.0) for x, _ in n_replicas + p_replicas]
+    x0 = min(nmos.x0, pmos.x0)
+    x1 = max(nmos.x1, pmos.x1)
+    straps = []
+    sx, kind = x0, 0
+    while sx + 4.0 <= x1:
+        if any(a < sx + 4.0 and sx < b for a, b in keep_out):
+            sx = max(b for a, b in keep_out if a < sx + 4.0 and sx < b) + 0.3
+            continue
+        straps.append((sx, sx + 4.0, "out" if kind % 2 == 0 else "rail"))
+        kind += 1
+        sx += 5.5
+    strap_spans = []
+    for a, b, role in straps:
+        if role == "out":
+            strap_spans.append(("out", a, b, 0.6, top - 0.6))
+        else:
+            strap_spans.append(("vss", a, b, 0.6, nmos.height - 0.6))
+            strap_spans.append(("vdd", a, b, nmos.height + gap + 0.6, top - 0.6))
+    for net, a, b, y0, y1 in strap_spans:
+        canvas.rect("metal4", a, y0, b, y1)
+        for bus_net, bx0, by0, bx1, by1 in n_buses + p_buses:
+            if bus_net == net and a < bx1 and bx0 < b and y0 < by1 and by0 < y1:
+                canvas.via_fill("metal3", max(a, bx0), max(y0, by0), min(b, bx1), min(y1, by1))
+    for net in ("out", "vdd", "vss"):
+        _, a, b, y0, y1 = next(span for span in strap_spans if span[0] == net)
+        canvas.label("metal4", net, (a + b) / 2, (y0 + y1) / 2)
+
+    # replica drains leave on Metal5
+    escapes = []
+    for (rx, ry), net in ((n_replicas[0], "dn"), (p_replicas[0], "dp")):
+        canvas.rect("metal5", rx - 0.2, ry - 0.3, width + 1.5, ry + 0.3)
+        canvas.label("metal5", net, width + 1.2, ry)
+        escapes.append(ry)
+
+    # SMALL DEVICES, RESISTORS AND CAPACITORS
+    groups = [
+        Group("n", "vss", [
+            Row([strip(t, ["XMNS1", "XMNS2"]), single(t, "XMSA"), single(t, "XMSB"), single(t, "XMFN"),
+                 single(t, "XMOFFN"), single(t, "XMENB")]),
+            Row([resistor(t, "XRZP"), resistor(t, "XRZN")] + ladder(t, ["XRF1", "XRF2"], 4)),
+        ]),
+        Group("p", "vdd", [
+            Row([strip(t, ["XMPS", "XMPS", "XMREF", "XMREF", "XMPS2", "XMPS2"]), single(t, "XMOFFP"),
+                 single(t, "XMENB2")]),
+            Row([strip(t, ["XMFP", "XMFP"]), strip(t, ["XMSC", "XMSC"]), strip(t, ["XMSD", "XMSD"])]),
+        ]),
+        Group("n", "vss", [
+            Row([capacitor(t, "XCCP"), capacitor(t, "XCCN"), capacitor(t, "XCFF")]),
+        ]),
+    ]
+    plan = Plan("output_stage", groups, "gp gn fb en ibias".split())
+    check(t, plan, {**drawn_n, **drawn_p})
+    px = snap(width + 4.0)
+    canvas.origin = (px, 0.0)
+    plan.build(canvas)
+    canvas.origin = (0.0, 0.0)
+
+    # links from the small devices to the arrays, each at its own height
+    used = list(escapes)
+
+    def height_for(net, low, high):
+        caps = [(a, b) for a, b, has_cap in plan.bands if has_cap]
+        for y in sorted(plan.track_y[net]):
+            if low < y < high and all(abs(y - u) >= 1.2 for u in used) \
+                    and all(not (a - 1.0 < y < b + 1.0) for a, b in caps):
+                used.append(y)
+                return y
+        raise RuntimeError(f"output_stage: no height for the {net} link")
+
+    for net, feeds in (("gp", p_feeds), ("gn", n_feeds)):
+        fx, fy0, fy1 = feeds[1]
+        y = height_for(net, fy0 + 0.5, fy1 - 0.5)
+        cx = px + plan.column_x[net]
+        canvas.via("metal3", cx, y)
+        canvas.rect("metal4", fx - 0.3, y - 0.2, cx + 0.15, y + 0.2)
+    for net in ("out", "vdd", "vss"):
+        _, a, b, y0, y1 = max((span for span in strap_spans if span[0] == net), key=lambda span: span[1])
+        y = height_for(net, y0 + 0.6, y1 - 0.6)
+        cx = px + plan.column_x[net]
+        canvas.via("metal3", cx, y)
+        canvas.via("metal4", cx, y)
+        canvas.rect("metal5", a, y - 0.5, cx + 0.15, y + 0.5)
+        canvas.via_fill("metal4", a, y - 0.5, b, y + 0.5)
+
+    right = px + plan.width
+    canvas.rect("thickgateox", -1.0, -1.0, right + 0.6, max(top, plan.height) + 1.0)
+    return Built("output_stage", canvas, right, max(top, plan.height))
+
+
+class Built:
+    def __init__(self, name, canvas, width, height):
+        self.name = name
+        self.canvas = canvas
+        self.width = width
+        self.height = height
+
+    def build(self):
+        return self.canvas
+
+
 CELLS = {
     "replica_sense": replica_sense,
     "comparator": comparator,
+    "output_stage": output_stage,
 }
 
 

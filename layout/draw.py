@@ -60,10 +60,12 @@ class Canvas:
 
     def __init__(self, name):
         self.cell = gdstk.Cell(name)
+        self.origin = (0.0, 0.0)
 
     def rect(self, layer, x0, y0, x1, y1):
-        x0, x1 = sorted((snap(x0), snap(x1)))
-        y0, y1 = sorted((snap(y0), snap(y1)))
+        dx, dy = self.origin
+        x0, x1 = sorted((snap(x0 + dx), snap(x1 + dx)))
+        y0, y1 = sorted((snap(y0 + dy), snap(y1 + dy)))
         if x1 <= x0 or y1 <= y0:
             return
         number, datatype = LAYER[layer]
@@ -74,21 +76,38 @@ class Canvas:
 
     def label(self, layer, text, x, y):
         number, texttype = TEXT[layer]
-        self.cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=number, texttype=texttype))
+        dx, dy = self.origin
+        self.cell.add(gdstk.Label(text, (snap(x + dx), snap(y + dy)), layer=number, texttype=texttype))
 
     def via(self, lower, cx, cy, columns=1, rows=1):
         """A via array from metal `lower` to the metal above, with square pads on both."""
         index = METALS.index(lower)
-        width = VIA + (columns - 1) * VIA_PITCH
-        height = VIA + (rows - 1) * VIA_PITCH
+        pitch = VIA_PITCH if min(columns, rows) <= 3 else 0.5
+        width = VIA + (columns - 1) * pitch
+        height = VIA + (rows - 1) * pitch
         x0 = cx - width / 2
         y0 = cy - height / 2
         for i in range(columns):
             for j in range(rows):
-                self.rect(VIAS[index], x0 + i * VIA_PITCH, y0 + j * VIA_PITCH,
-                          x0 + i * VIA_PITCH + VIA, y0 + j * VIA_PITCH + VIA)
-        self.box(lower, cx, cy, width + 0.1, height + 0.1)
-        self.box(METALS[index + 1], cx, cy, width + 0.1, height + 0.1)
+                self.rect(VIAS[index], x0 + i * pitch, y0 + j * pitch,
+                          x0 + i * pitch + VIA, y0 + j * pitch + VIA)
+        # pads large enough for the minimum metal areas when they stand alone
+        low = 0.12 if lower == "metal1" else 0.2
+        self.box(lower, cx, cy, width + low, height + low)
+        self.box(METALS[index + 1], cx, cy, width + 0.2, height + 0.2)
+
+    def via_fill(self, lower, x0, y0, x1, y1):
+        """As many vias as fit in the overlap box of two wide metals, 0.1 um in from its edges."""
+        index = METALS.index(lower)
+        columns = max(1, int((x1 - x0 - 0.2 - VIA) / 0.5) + 1)
+        rows = max(1, int((y1 - y0 - 0.2 - VIA) / 0.5) + 1)
+        span_x = VIA + (columns - 1) * 0.5
+        span_y = VIA + (rows - 1) * 0.5
+        sx = (x0 + x1 - span_x) / 2
+        sy = (y0 + y1 - span_y) / 2
+        for i in range(columns):
+            for j in range(rows):
+                self.rect(VIAS[index], sx + i * 0.5, sy + j * 0.5, sx + i * 0.5 + VIA, sy + j * 0.5 + VIA)
 
     def stack(self, lower, upper, cx, cy, columns=1, rows=1):
         for level in range(METALS.index(lower), METALS.index(upper)):
@@ -205,6 +224,48 @@ class Rppd:
             canvas.rect("cont", x + 0.07, head, x + w - 0.07, head + CONT)
         canvas.rect("metal1", x + 0.02, y - 0.43, x + w - 0.02, y - 0.13)
         canvas.rect("metal1", x + 0.02, y + l + 0.13, x + w - 0.02, y + l + 0.43)
+
+
+class Cmim:
+    """A cap_cmim after the kit's PCell, with via stacks from both plates down to
+    Metal1: the bottom plate (Metal5) leaves below, the top plate (TopMetal1) above."""
+
+    m5 = True
+
+    def __init__(self, w, l, top_net, bottom_net):
+        self.w = snap(w)
+        self.l = snap(l)
+        self.nets = (top_net, bottom_net)
+        self.width = snap(self.w + 1.2)
+        self.cx = snap(self.width / 2)
+        self.bottom = -2.0 - PAD / 2
+        self.top = snap(self.l + 2.1 + PAD / 2)
+        self.extent = (-2.5, self.l + 2.9)
+        self.m3_blocks = [(self.cx - 0.3, self.cx + 0.3)]
+
+    def pins(self):
+        return [(self.cx, self.nets[1], "below"), (self.cx, self.nets[0], "above")]
+
+    def draw(self, canvas, x, y):
+        w, l, cx = self.w, self.l, x + self.cx
+        canvas.rect("mim", x + 0.6, y, x + 0.6 + w, y + l)
+        canvas.rect("metal5", x, y - 0.6, x + w + 1.2, y + l + 0.6)
+        canvas.rect("topmetal1", x + 0.56, y - 0.04, x + w + 0.64, y + l + 0.04)
+        count_x = int((w - 0.76 - 0.42) / 1.26) + 1
+        count_y = int((l - 0.76 - 0.42) / 1.26) + 1
+        sx = x + 0.6 + (w - (count_x - 1) * 1.26 - 0.42) / 2
+        sy = y + (l - (count_y - 1) * 1.26 - 0.42) / 2
+        for i in range(count_x):
+            for j in range(count_y):
+                canvas.rect("vmim", sx + i * 1.26, sy + j * 1.26, sx + i * 1.26 + 0.42, sy + j * 1.26 + 0.42)
+        # bottom plate down to Metal1
+        canvas.rect("metal5", cx - 0.5, y - 2.5, cx + 0.5, y - 0.6)
+        canvas.stack("metal1", "metal5", cx, y - 2.0)
+        # top plate through TopVia1 to a Metal5 island, then down to Metal1
+        canvas.rect("topmetal1", cx - 1.0, y + l, cx + 1.0, y + l + 2.9)
+        canvas.rect("metal5", cx - 0.5, y + l + 1.6, cx + 0.5, y + l + 2.6)
+        canvas.box("topvia1", cx, y + l + 2.1, 0.42, 0.42)
+        canvas.stack("metal1", "metal5", cx, y + l + 2.1)
 
 
 class OwnWell:
@@ -327,7 +388,9 @@ class Plan:
         self.canvas = Canvas(name)
 
     # channel bookkeeping: a channel is a list of (x, net) pins; rings take a slot too
-    def build(self):
+    def build(self, canvas=None):
+        if canvas is not None:
+            self.canvas = canvas
         canvas = self.canvas
         x_inner0 = RING + RING_MARGIN
         x_inner1 = x_inner0 + self.inner
@@ -335,6 +398,7 @@ class Plan:
 
         channels = []           # dicts: pins, kind, group, row
         placements = []         # (group index, row index, element, x)
+        blocks = []             # Metal3 inside elements: x0, x1, channel below, channel above
         for gi, group in enumerate(self.groups):
             channels.append({"pins": [], "kind": "ring", "group": gi, "side": "bottom"})
             for ri, row in enumerate(group.rows):
@@ -344,6 +408,8 @@ class Plan:
                 for element in row.elements:
                     x = snap(x)
                     placements.append((gi, ri, element, x))
+                    for bx0, bx1 in getattr(element, "m3_blocks", []):
+                        blocks.append((x + bx0, x + bx1, len(channels), len(channels) + 1))
                     for dx, net, side in element.pins():
                         (below if side == "below" else above)["pins"].append((snap(x + dx), net))
                     x += element.width + row.gap
@@ -380,9 +446,13 @@ class Plan:
             low, high = span[net]
             best = None
             for slot in sorted(slots, key=lambda s: abs(s - want)):
-                if all(h < low - 1 or l > high + 1 for l, h in taken.get(slot, [])):
-                    best = slot
-                    break
+                if not all(h < low - 1 or l > high + 1 for l, h in taken.get(slot, [])):
+                    continue
+                if any(low <= below < above <= high and bx0 - 0.5 < slot < bx1 + 0.5
+                       for bx0, bx1, below, above in blocks):
+                    continue
+                best = slot
+                break
             if best is None:
                 raise RuntimeError(f"{self.name}: no column for {net}")
             taken.setdefault(best, []).append((low, high))
@@ -417,6 +487,7 @@ class Plan:
             channel["assignment"] = assignment
 
         # vertical placement
+        self.bands = []
         y = 0.0
         group_box = []
         row_y = {}
@@ -448,6 +519,8 @@ class Plan:
                 low_extent = min(e.extent[0] for e in row.elements)
                 origin = snap(max(y - bottom, start - low_extent))
                 row_y[(gi, ri)] = origin
+                self.bands.append((origin + low_extent, origin + high_extent,
+                                   any(getattr(e, "m5", False) for e in row.elements)))
                 count = len(above["tracks"])
                 nearest = origin + top + 0.45
                 for ti in range(count):
@@ -494,6 +567,8 @@ class Plan:
                     canvas.box("metal1", px, ty, PAD, PAD)
                     canvas.box("via1", px, ty, VIA, VIA)
 
+        self.track_y = {net: list(ys) for net, ys in net_track_y.items()}
+
         # rings
         for gi, group in enumerate(self.groups):
             self.draw_ring(gi, group, ring_y[(gi, "bottom")] - RING / 2, ring_y[(gi, "top")] + RING / 2)
@@ -525,21 +600,153 @@ class Plan:
         return canvas
 
     def draw_ring(self, gi, group, y0, y1):
-        canvas = self.canvas
-        x0, x1 = 0.0, self.width
-        sides = [(x0, y0, x1, y0 + RING), (x0, y1 - RING, x1, y1),
-                 (x0, y0, x0 + RING, y1), (x1 - RING, y0, x1, y1)]
-        for sx0, sy0, sx1, sy1 in sides:
-            canvas.rect("activ", sx0, sy0, sx1, sy1)
-            canvas.rect("metal1", sx0, sy0, sx1, sy1)
-        canvas.contacts_in(x0 + RING, y0, x1 - RING, y0 + RING, along="x")
-        canvas.contacts_in(x0 + RING, y1 - RING, x1 - RING, y1, along="x")
-        canvas.contacts_in(x0, y0, x0 + RING, y1, along="y")
-        canvas.contacts_in(x1 - RING, y0, x1, y1, along="y")
-        if group.kind == "n":
-            canvas.rect("psd", x0 - 0.1, y0 - 0.1, x1 + 0.1, y0 + RING + 0.1)
-            canvas.rect("psd", x0 - 0.1, y1 - RING - 0.1, x1 + 0.1, y1 + 0.1)
-            canvas.rect("psd", x0 - 0.1, y0 - 0.1, x0 + RING + 0.1, y1 + 0.1)
-            canvas.rect("psd", x1 - RING - 0.1, y0 - 0.1, x1 + 0.1, y1 + 0.1)
-        else:
-            canvas.rect("nwell", x0 - 0.62, y0 - 0.62, x1 + 0.62, y1 + 0.62)
+        ring(self.canvas, group.kind, 0.0, y0, self.width, y1)
+
+
+def ring(canvas, kind, x0, y0, x1, y1):
+    """A tie ring: substrate ties in pSD for "n", n-well ties inside their n-well for "p"."""
+    sides = [(x0, y0, x1, y0 + RING), (x0, y1 - RING, x1, y1),
+             (x0, y0, x0 + RING, y1), (x1 - RING, y0, x1, y1)]
+    for sx0, sy0, sx1, sy1 in sides:
+        canvas.rect("activ", sx0, sy0, sx1, sy1)
+        canvas.rect("metal1", sx0, sy0, sx1, sy1)
+    canvas.contacts_in(x0 + RING, y0, x1 - RING, y0 + RING, along="x")
+    canvas.contacts_in(x0 + RING, y1 - RING, x1 - RING, y1, along="x")
+    canvas.contacts_in(x0, y0, x0 + RING, y1, along="y")
+    canvas.contacts_in(x1 - RING, y0, x1, y1, along="y")
+    if kind == "n":
+        canvas.rect("psd", x0 - 0.1, y0 - 0.1, x1 + 0.1, y0 + RING + 0.1)
+        canvas.rect("psd", x0 - 0.1, y1 - RING - 0.1, x1 + 0.1, y1 + 0.1)
+        canvas.rect("psd", x0 - 0.1, y0 - 0.1, x0 + RING + 0.1, y1 + 0.1)
+        canvas.rect("psd", x1 - RING - 0.1, y0 - 0.1, x1 + 0.1, y1 + 0.1)
+    else:
+        canvas.rect("nwell", x0 - 0.62, y0 - 0.62, x1 + 0.62, y1 + 0.62)
+
+
+class PowerArray:
+    """An output device and its replica finger: rows of two-finger units (drain,
+    gate, source, gate, drain), each unit on a diffusion of its own, so that every
+    finger has the same surroundings. The replica is one finger of one unit, whose
+    other finger is an ordinary output finger; only its drain metal differs. Unit
+    codes: OO two output fingers, OR output and replica, DO dummy and output, DD dummy.
+
+    Per row, bottom to top: a tie strip under the source bus (Metal3), the gate
+    strap (poly bus and Metal1, fed from both ends by Metal4 lines), the fingers,
+    and the drain bus (Metal3). Source and drain strips run up and down on Metal2."""
+
+    GAP = 0.40
+    BUS = 3.0
+
+    def __init__(self, kind, w, l, rows, nets):
+        self.kind = kind
+        self.w = snap(w)
+        self.l = snap(l)
+        self.rows = rows
+        self.nets = nets
+        self.pitch = snap(self.l + CONT + 2 * CONT_TO_GATE)
+        self.unit = snap(2 * self.pitch + CONT + 2 * CONT_IN_ACTIV)
+        self.unit_pitch = snap(self.unit + self.GAP)
+        longest = max(len(r) for r in rows) * self.unit_pitch - self.GAP
+        self.feed_left = snap(RING + 0.8 + 0.25)
+        self.x0 = snap(self.feed_left + 1.45)
+        self.x1 = snap(self.x0 + longest)
+        self.feed_right = snap(self.x1 + 1.45)
+        self.width = snap(self.feed_right + 1.05 + RING)
+        self.row_pitch = snap(self.BUS + 0.9 + self.w + 1.0 + self.BUS + 1.0)
+        self.height = snap(2 * (RING + 1.0) + len(rows) * self.row_pitch - 1.0)
+
+    def draw(self, canvas, x, y):
+        """Draws at (x, y); returns buses [(net, x0, y0, x1, y1)], replica points and feed lines."""
+        w, l = self.w, self.l
+        nets = self.nets
+        buses = []
+        replicas = []
+        ring(canvas, "n" if self.kind == "n" else "p", x, y, x + self.width, y + self.height)
+        for r, codes in enumerate(self.rows):
+            base = y + RING + 1.0 + r * self.row_pitch
+            active = base + self.BUS + 0.9
+            row_width = len(codes) * self.unit_pitch - self.GAP
+            start = x + self.x0 + (self.x1 - self.x0 - row_width) / 2
+
+            # tie strip and its vias up to the source bus
+            canvas.rect("activ", x, base + 0.3, x + self.width, base + 0.72)
+            canvas.rect("metal1", x, base + 0.3, x + self.width, base + 0.72)
+            canvas.contacts_in(x + RING, base + 0.3, x + self.width - RING, base + 0.72, along="x")
+            if self.kind == "n":
+                canvas.rect("psd", x, base + 0.2, x + self.width, base + 0.82)
+            tx = x + self.x0 + 1.0
+            while tx < x + self.x1 - 1.0:
+                canvas.via("metal1", tx, base + 0.51)
+                canvas.via("metal2", tx, base + 0.51)
+                tx += 3.0
+            canvas.rect("metal3", x + self.x0, base, x + self.x1, base + self.BUS)
+            buses.append((nets["source"], x + self.x0, base, x + self.x1, base + self.BUS))
+            top_bus = active + w + 1.0
+            canvas.rect("metal3", x + self.x0, top_bus, x + self.x1, top_bus + self.BUS)
+            buses.append((nets["drain"], x + self.x0, top_bus, x + self.x1, top_bus + self.BUS))
+
+            if self.kind == "p":
+                canvas.rect("psd", start - 0.18, active - 0.40, start + row_width + 0.18, active + w + 0.40)
+
+            # gate strap with its feeds
+            strap = active - 0.40
+            canvas.rect("metal1", x + self.feed_left - 0.25, strap - 0.13, x + self.feed_right + 0.25, strap + 0.13)
+            for fx in (self.feed_left, self.feed_right):
+                canvas.stack("metal1", "metal4", x + fx, strap)
+            real_gates = []
+
+            for u, code in enumerate(codes):
+                ux = start + u * self.unit_pitch
+                canvas.rect("activ", ux, active, ux + self.unit, active + w)
+                roles = {"OO": "DSD", "OR": "DSR", "DO": "SSD", "DD": "SSS"}[code]
+                dummies = {"OO": (), "OR": (), "DO": (0,), "DD": (0, 1)}[code]
+                for k, role in enumerate(roles):
+                    cx = ux + CONT_IN_ACTIV + CONT / 2 + k * self.pitch
+                    canvas.contacts_in(cx - 0.15, active, cx + 0.15, active + w)
+                    canvas.rect("metal1", cx - 0.15, active, cx + 0.15, active + w)
+                    count = int((w - 0.2 - VIA) / VIA_PITCH) + 1
+                    vy = active + (w - (count - 1) * VIA_PITCH - VIA) / 2
+                    for n in range(count):
+                        canvas.rect("via1", cx - VIA / 2, vy + n * VIA_PITCH, cx + VIA / 2, vy + n * VIA_PITCH + VIA)
+                    if role == "D":
+                        canvas.rect("metal2", cx - 0.15, active, cx + 0.15, top_bus + self.BUS - 0.1)
+                        self.via_column(canvas, "via2", cx, top_bus + 0.1, top_bus + self.BUS - 0.1)
+                    elif role == "S":
+                        canvas.rect("metal2", cx - 0.15, base + 1.3, cx + 0.15, active + w)
+                        self.via_column(canvas, "via2", cx, base + 1.4, base + self.BUS - 0.1)
+                    else:
+                        canvas.rect("metal2", cx - 0.15, active, cx + 0.15, active + w)
+                        canvas.via("metal2", cx, active + w / 2)
+                        canvas.via("metal3", cx, active + w / 2)
+                        canvas.via("metal4", cx, active + w / 2)
+                        replicas.append((cx, active + w / 2))
+                    if dummies and k <= max(dummies) + 1:
+                        canvas.rect("metal1", cx - 0.15, active + w, cx + 0.15, active + w + 0.48)
+                for j in range(2):
+                    gx = ux + CONT_IN_ACTIV + CONT + CONT_TO_GATE + l / 2 + j * self.pitch
+                    if j in dummies:
+                        canvas.rect("gatpoly", gx - l / 2, active - ENDCAP, gx + l / 2, active + w + 0.48)
+                        canvas.rect("cont", gx - CONT / 2, active + w + 0.25, gx + CONT / 2, active + w + 0.41)
+                    else:
+                        canvas.rect("gatpoly", gx - l / 2, active - 0.25, gx + l / 2, active + w + ENDCAP)
+                        canvas.rect("cont", gx - CONT / 2, strap - CONT / 2, gx + CONT / 2, strap + CONT / 2)
+                        real_gates.append(gx)
+                if dummies:
+                    last = max(dummies) + 1
+                    canvas.rect("metal1", ux, active + w + 0.20,
+                                ux + CONT_IN_ACTIV + CONT / 2 + last * self.pitch + 0.15, active + w + 0.48)
+            canvas.rect("gatpoly", min(real_gates) - l / 2, active - 0.55, max(real_gates) + l / 2, active - 0.25)
+
+        if self.kind == "p":
+            canvas.rect("nwell", x - 0.62, y - 0.62, x + self.width + 0.62, y + self.height + 0.62)
+        feeds = [(x + fx, y + RING + 0.5, y + self.height - RING - 0.5) for fx in (self.feed_left, self.feed_right)]
+        for fx, fy0, fy1 in feeds:
+            canvas.rect("metal4", fx - 0.3, fy0, fx + 0.3, fy1)
+        return buses, replicas, feeds
+
+    @staticmethod
+    def via_column(canvas, layer, cx, y0, y1):
+        count = int((y1 - y0 - VIA) / VIA_PITCH) + 1
+        vy = (y0 + y1 - (count - 1) * VIA_PITCH - VIA) / 2
+        for n in range(count):
+            canvas.rect(layer, cx - VIA / 2, vy + n * VIA_PITCH, cx + VIA / 2, vy + n * VIA_PITCH + VIA)

@@ -11,6 +11,7 @@ XLOAD3 ib_drv ib_drv vdd vdd sg13_hv_pmos w=8u l=2u ng=1
 Venv envs 0 dc 0.625 ac 1
 Rsrc envs env 50
 
+.include circuits/bias.spice
 .include circuits/linear_stage.spice
 XLIN env out fb gp gn dp dn active ib_ota ib_out vdd 0 linear_stage
 XREP dp dn out sense sref active ib_rep vdd 0 replica_sense

@@ -39,8 +39,4 @@ XMSD pstack pstack pmid vdd sg13_hv_pmos w=20u l=0.45u ng=2
 
 * DISABLE
 XMEN1 ibias en vdd vdd sg13_hv_pmos w=2u l=0.45u ng=1             ; en low cuts the mirrors
-XCW1 gp vss cparasitic c=20f
-XCW2 gn vss cparasitic c=20f
-XCW3 tail vss cparasitic c=15f
-XCW4 fold2 vss cparasitic c=15f
 .ends ota

@@ -401,10 +401,72 @@ class Built:
         return self.canvas
 
 
+# OTA
+
+OTA = devices("""
+XMREF  p ibias  ibias  vdd    vdd  10   0.9  2
+XMTAIL p tail   ibias  vdd    vdd  330  0.9  33
+XMPB1  p nbias  ibias  vdd    vdd  10   0.9  2
+XMPB2  p ncasc  ibias  vdd    vdd  10   0.9  2
+XMPB3  p nstack ibias  vdd    vdd  10   0.9  2
+XMNB1  n nbias  nbias  vss    vss  4    0.9  1
+XMNB2  n ncasc  ncasc  vss    vss  0.8  0.45 1
+XMNB3  n pcasc  nbias  vss    vss  4    0.9  1
+XMPB4  p pcasc  pcasc  vdd    vdd  3    0.45 1
+XMNB4  n pstack nbias  vss    vss  4    0.9  1
+XM1    p fold1  inn    tail   vdd  160  0.45 16
+XM2    p fold2  inp    tail   vdd  160  0.45 16
+XMN1   n fold1  nbias  vss    vss  86   0.9  8
+XMN2   n fold2  nbias  vss    vss  86   0.9  8
+XMNC1  n left_n ncasc  fold1  vss  60   0.45 6
+XMNC2  n gn     ncasc  fold2  vss  60   0.45 6
+XMP1   p top1   left_p vdd    vdd  40   0.9  4
+XMP2   p top2   left_p vdd    vdd  40   0.9  4
+XMPC1  p left_p pcasc  top1   vdd  120  0.45 12
+XMPC2  p gp     pcasc  top2   vdd  120  0.45 12
+XMFPL  p left_n pstack left_p vdd  20   0.45 2
+XMFNL  n left_p nstack left_n vss  8    0.45 1
+XMSA   n nmid   nmid   vss    vss  4.8  0.45 1
+XMSB   n nstack nstack nmid   vss  8    0.45 1
+XMSC   p pmid   pmid   vdd    vdd  19.2 0.45 2
+XMSD   p pstack pstack pmid   vdd  20   0.45 2
+XMEN1  p ibias  en     vdd    vdd  2    0.45 1
+""")
+
+
+def pairs(pattern, a, b):
+    """Fingers for two devices in drain-sharing pairs, from a pattern such as "ABBA"."""
+    return [a if c == "A" else b for c in pattern for _ in range(2)]
+
+
+def ota():
+    t = OTA
+    groups = [
+        Group("n", "vss", [
+            Row([strip(t, pairs("ABBAABBA", "XMN1", "XMN2")), single(t, "XMFNL")]),
+            Row([strip(t, ["XMNC1"] * 6), strip(t, ["XMNC2"] * 6)]),
+            Row([strip(t, ["XMNB3", "XMNB1"]), single(t, "XMNB4"), single(t, "XMNB2"),
+                 single(t, "XMSA"), single(t, "XMSB")]),
+        ]),
+        Group("p", "vdd", [
+            Row([strip(t, ["XMPC1"] * 12), strip(t, ["XMPC2"] * 12)]),
+            Row([strip(t, pairs("ABBA", "XMP1", "XMP2")), strip(t, ["XMFPL"] * 2),
+                 strip(t, ["XMSC"] * 2), strip(t, ["XMSD"] * 2)]),
+            Row([strip(t, pairs("ABBAABBA", "XM1", "XM2"))]),
+            Row([strip(t, pairs("BAABBAAB", "XM1", "XM2"))]),
+            Row([strip(t, ["XMTAIL"] * 33)]),
+            Row([strip(t, ["XMPB1", "XMPB1", "XMREF", "XMREF", "XMPB2", "XMPB2", "XMPB3", "XMPB3"]),
+                 single(t, "XMPB4"), single(t, "XMEN1")]),
+        ]),
+    ]
+    return check(t, Plan("ota", groups, "inp inn gp gn en ibias vdd vss".split()))
+
+
 CELLS = {
     "replica_sense": replica_sense,
     "comparator": comparator,
     "output_stage": output_stage,
+    "ota": ota,
 }
 
 

@@ -2,7 +2,7 @@ CONFIG := signoff/hilotrack.toml
 CORNERS := typ slow_cold slow_hot fast_cold fast_hot
 PYTHON ?= python3
 
-.PHONY: tracking test check signoff sizing layout hysteresis-corners clean
+.PHONY: tracking test check signoff sizing layout picture hysteresis-corners clean
 
 # main job: the whole circuit on the test waveform at typ
 tracking:
@@ -26,6 +26,10 @@ signoff:
 # GDS of the drawn core, one file a cell in build/layout
 layout:
 	$(PYTHON) layout/core.py
+
+# doc/core_layout.png from the GDS; PYTHON_EXE must have the klayout module
+picture: layout
+	$${PYTHON_EXE:-python3} layout/picture.py
 
 sizing:
 	$(PYTHON) sizing/gmid.py

@@ -194,6 +194,7 @@ XMSN   p inn   hi     ih   vdd  4    0.45 1
 XMEN   p ibias en     vdd  vdd  2    0.45 1
 """)
 UNIT = 1.345            # I_h unit finger, 2.7 uA
+LOAD = 2.0              # half of each load device, for a common centroid of all four
 
 
 def comparator():
@@ -202,13 +203,12 @@ def comparator():
     pair_b = ["XM2", "XM2", "XM1", "XM1", "XM1", "XM1", "XM2", "XM2"]
     groups = [
         Group("n", "vss", [
-            Row([strip(t, ["XM3", "XM5"]), strip(t, ["XM6", "XM4"])]),
             Row([strip(t, ["XM7", "XM8"]), single(t, "XI1N"), single(t, "XI2N"), single(t, "XI3N"),
                  strip(t, ["XT0N", "XT1N"]), single(t, "XT2N")]),
+            Row([strip(t, ["XM3", "XM5"], unit=LOAD), strip(t, ["XM6", "XM4"], unit=LOAD)]),
+            Row([strip(t, ["XM4", "XM6"], unit=LOAD), strip(t, ["XM5", "XM3"], unit=LOAD)]),
         ]),
         Group("p", "vdd", [
-            Row([strip(t, ["XM9", "XM9", "XM10", "XM10"]), single(t, "XMOFF"), single(t, "XI1P"),
-                 single(t, "XI2P"), single(t, "XI3P"), single(t, "XMEN")]),
             Row([strip(t, pair_a)]),
             Row([strip(t, pair_b)]),
             Row([strip(t, ["XMH0", "XMH0", "XMH4", "XMH4", "XMH2", "XMH2", "XMH1"], unit=UNIT)]),
@@ -216,6 +216,8 @@ def comparator():
             Row([strip(t, ["XMH0", "XMH0", "XMH4", "XMH4", "XMH0", "XMH0"], unit=UNIT)]),
             Row([strip(t, ["XMS0", "XMS1"]), strip(t, ["XMS2", "XMS4"]), strip(t, ["XMSP", "XMSN"]),
                  strip(t, ["XT0P", "XT1P"]), single(t, "XT2P")]),
+            Row([strip(t, ["XM9", "XM9", "XM10", "XM10"]), single(t, "XMOFF"), single(t, "XI1P"),
+                 single(t, "XI2P"), single(t, "XI3P"), single(t, "XMEN")]),
         ]),
     ]
     ports = "inp inn trim2 trim1 trim0 cmp en ibias vdd vss".split()
@@ -443,20 +445,20 @@ def ota():
     t = OTA
     groups = [
         Group("n", "vss", [
-            Row([strip(t, pairs("ABBAABBA", "XMN1", "XMN2")), single(t, "XMFNL")]),
-            Row([strip(t, ["XMNC1"] * 6), strip(t, ["XMNC2"] * 6)]),
             Row([strip(t, ["XMNB3", "XMNB1"]), single(t, "XMNB4"), single(t, "XMNB2"),
-                 single(t, "XMSA"), single(t, "XMSB")]),
+                 single(t, "XMSA"), single(t, "XMSB"), single(t, "XMFNL")]),
+            Row([strip(t, ["XMNC1"] * 6), strip(t, ["XMNC2"] * 6)]),
+            Row([strip(t, pairs("ABBAABBA", "XMN1", "XMN2"))]),
         ]),
         Group("p", "vdd", [
-            Row([strip(t, ["XMPC1"] * 12), strip(t, ["XMPC2"] * 12)]),
-            Row([strip(t, pairs("ABBA", "XMP1", "XMP2")), strip(t, ["XMFPL"] * 2),
-                 strip(t, ["XMSC"] * 2), strip(t, ["XMSD"] * 2)]),
             Row([strip(t, pairs("ABBAABBA", "XM1", "XM2"))]),
             Row([strip(t, pairs("BAABBAAB", "XM1", "XM2"))]),
             Row([strip(t, ["XMTAIL"] * 33)]),
             Row([strip(t, ["XMPB1", "XMPB1", "XMREF", "XMREF", "XMPB2", "XMPB2", "XMPB3", "XMPB3"]),
                  single(t, "XMPB4"), single(t, "XMEN1")]),
+            Row([strip(t, pairs("ABBA", "XMP1", "XMP2")), strip(t, ["XMFPL"] * 2),
+                 strip(t, ["XMSC"] * 2), strip(t, ["XMSD"] * 2)]),
+            Row([strip(t, ["XMPC1"] * 12), strip(t, ["XMPC2"] * 12)]),
         ]),
     ]
     return check(t, Plan("ota", groups, "inp inn gp gn en ibias vdd vss".split()))

@@ -199,8 +199,6 @@ LOAD = 2.0              # half of each load device, for a common centroid of all
 
 def comparator():
     t = COMPARATOR
-    pair_a = ["XM1", "XM1", "XM2", "XM2", "XM2", "XM2", "XM1", "XM1"]
-    pair_b = ["XM2", "XM2", "XM1", "XM1", "XM1", "XM1", "XM2", "XM2"]
     groups = [
         Group("n", "vss", [
             Row([strip(t, ["XM7", "XM8"]), single(t, "XI1N"), single(t, "XI2N"), single(t, "XI3N"),
@@ -209,8 +207,8 @@ def comparator():
             Row([strip(t, ["XM4", "XM6"], unit=LOAD), strip(t, ["XM5", "XM3"], unit=LOAD)]),
         ]),
         Group("p", "vdd", [
-            Row([strip(t, pair_a)]),
-            Row([strip(t, pair_b)]),
+            Row([strip(t, interleave(t, "XM1", "XM2", rows=2, row=0))]),
+            Row([strip(t, interleave(t, "XM1", "XM2", rows=2, row=1))]),
             Row([strip(t, ["XMH0", "XMH0", "XMH4", "XMH4", "XMH2", "XMH2", "XMH1"], unit=UNIT)]),
             Row([strip(t, ["XMTAIL", "XMTAIL", "XMREF", "XMREF", "XMTAIL", "XMTAIL"])]),
             Row([strip(t, ["XMH0", "XMH0", "XMH4", "XMH4", "XMH0", "XMH0"], unit=UNIT)]),
@@ -347,7 +345,7 @@ def output_stage():
         Group("p", "vdd", [
             Row([strip(t, ["XMPS", "XMPS", "XMREF", "XMREF", "XMPS2", "XMPS2"]), single(t, "XMOFFP"),
                  single(t, "XMENB2")]),
-            Row([strip(t, ["XMFP", "XMFP"]), strip(t, ["XMSC", "XMSC"]), strip(t, ["XMSD", "XMSD"])]),
+            Row([single(t, "XMFP"), single(t, "XMSC"), single(t, "XMSD")]),
         ]),
         Group("n", "vss", [
             Row([capacitor(t, "XCCP"), capacitor(t, "XCCN"), capacitor(t, "XCFF")]),
@@ -436,9 +434,17 @@ XMEN1  p ibias  en     vdd    vdd  2    0.45 1
 """)
 
 
-def pairs(pattern, a, b):
-    """Fingers for two devices in drain-sharing pairs, from a pattern such as "ABBA"."""
-    return [a if c == "A" else b for c in pattern for _ in range(2)]
+def interleave(table, a, b, rows=1, row=0):
+    """Fingers of two devices in drain-sharing pairs, ABBA ABBA..., for one of
+    `rows` rows; odd rows start with B, so that the rows together share a centroid."""
+    count = table[a]["ng"] // (2 * rows)
+    assert count * 2 * rows == table[a]["ng"] == table[b]["ng"], (a, b)
+    if row % 2:
+        a, b = b, a
+    letters = []
+    for k in range(count):
+        letters += [a, b] if k % 2 == 0 else [b, a]
+    return [name for name in letters for _ in range(2)]
 
 
 def ota():
@@ -447,18 +453,18 @@ def ota():
         Group("n", "vss", [
             Row([strip(t, ["XMNB3", "XMNB1"]), single(t, "XMNB4"), single(t, "XMNB2"),
                  single(t, "XMSA"), single(t, "XMSB"), single(t, "XMFNL")]),
-            Row([strip(t, ["XMNC1"] * 6), strip(t, ["XMNC2"] * 6)]),
-            Row([strip(t, pairs("ABBAABBA", "XMN1", "XMN2"))]),
+            Row([single(t, "XMNC1"), single(t, "XMNC2")]),
+            Row([strip(t, interleave(t, "XMN1", "XMN2"))]),
         ]),
         Group("p", "vdd", [
-            Row([strip(t, pairs("ABBAABBA", "XM1", "XM2"))]),
-            Row([strip(t, pairs("BAABBAAB", "XM1", "XM2"))]),
-            Row([strip(t, ["XMTAIL"] * 33)]),
+            Row([strip(t, interleave(t, "XM1", "XM2", rows=2, row=0))]),
+            Row([strip(t, interleave(t, "XM1", "XM2", rows=2, row=1))]),
+            Row([single(t, "XMTAIL")]),
             Row([strip(t, ["XMPB1", "XMPB1", "XMREF", "XMREF", "XMPB2", "XMPB2", "XMPB3", "XMPB3"]),
                  single(t, "XMPB4"), single(t, "XMEN1")]),
-            Row([strip(t, pairs("ABBA", "XMP1", "XMP2")), strip(t, ["XMFPL"] * 2),
-                 strip(t, ["XMSC"] * 2), strip(t, ["XMSD"] * 2)]),
-            Row([strip(t, ["XMPC1"] * 12), strip(t, ["XMPC2"] * 12)]),
+            Row([strip(t, interleave(t, "XMP1", "XMP2")), single(t, "XMFPL"),
+                 single(t, "XMSC"), single(t, "XMSD")]),
+            Row([single(t, "XMPC1"), single(t, "XMPC2")]),
         ]),
     ]
     return check(t, Plan("ota", groups, "inp inn gp gn en ibias vdd vss".split()))

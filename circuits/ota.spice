@@ -34,7 +34,7 @@ XMFPL left_n pstack left_p vdd sg13_hv_pmos w=20u l=0.45u ng=2
 XMFNL left_p nstack left_n vss sg13_hv_nmos w=8u l=0.45u ng=1
 XMSA nmid nmid vss vss sg13_hv_nmos w=4.8u l=0.45u ng=1
 XMSB nstack nstack nmid vss sg13_hv_nmos w=8u l=0.45u ng=1
-XMSC pmid pmid vdd vdd sg13_hv_pmos w=19.2u l=0.45u ng=2
+XMSC pmid pmid vdd vdd sg13_hv_pmos w=19.2u l=0.45u ng=2         ; twice the output stage's copy, keeps XMFNL on at slow_cold
 XMSD pstack pstack pmid vdd sg13_hv_pmos w=20u l=0.45u ng=2
 
 * DISABLE

@@ -1,12 +1,14 @@
 .subckt output_stage gp gn out fb dp dn en ibias vdd vss
 
 * OUTPUT DEVICES
-XMPO out gp vdd vdd sg13_hv_pmos w=2400u l=0.45u ng=200           ; 3.3 mA idle at gm/ID 9, 12 um fingers
-XMNO out gn vss vss sg13_hv_nmos w=600u l=0.45u ng=200            ; 3.2 mA idle at gm/ID 10, 3 um fingers
+* Into 22 ohm the stage gain is near 1, so the PMOS gate capacitance sets the loop bandwidth.
+* The PMOS runs at gm/ID 7 on half the width of gm/ID 9, with half the gate capacitance at the same idle current.
+XMPO out gp vdd vdd sg13_hv_pmos w=1200u l=0.45u ng=200           ; 3.2 mA idle at gm/ID 7, fT 1.7 GHz, 6 um fingers
+XMNO out gn vss vss sg13_hv_nmos w=600u l=0.45u ng=200            ; 3.1 mA idle at gm/ID 10, 3 um fingers
 
 * REPLICAS, 1:200
 * One finger of each output device, drawn inside its array, so the ratio holds finger for finger.
-XMRP dp gp vdd vdd sg13_hv_pmos w=12u l=0.45u ng=1
+XMRP dp gp vdd vdd sg13_hv_pmos w=6u l=0.45u ng=1
 XMRN dn gn vss vss sg13_hv_nmos w=3u l=0.45u ng=1
 
 * CLASS-AB CONTROL
@@ -15,7 +17,7 @@ XMFN gp vbn gn vss sg13_hv_nmos w=8u l=0.45u ng=1
 
 * TRANSLINEAR STACKS
 * Each stack holds a 1/125 copy of its output device. Drain voltage and body effect
-* differ, so the idle current comes out at 165 times the stack current (3.3 mA).
+* differ, so the idle current comes out at about 155 times the stack current (3.2 mA).
 XMREF ibias ibias vdd vdd sg13_hv_pmos w=10u l=0.9u ng=2
 XMPS vbn ibias vdd vdd sg13_hv_pmos w=10u l=0.9u ng=2          ; 20 uA into NMOS stack
 XMSA nmid nmid vss vss sg13_hv_nmos w=4.8u l=0.45u ng=1           ; output NMOS / 125
@@ -23,13 +25,13 @@ XMSB vbn vbn nmid vss sg13_hv_nmos w=8u l=0.45u ng=1              ; copy of MFN
 XMNS1 nref nref vss vss sg13_hv_nmos w=2u l=0.9u ng=1
 XMPS2 nref ibias vdd vdd sg13_hv_pmos w=10u l=0.9u ng=2
 XMNS2 vbp nref vss vss sg13_hv_nmos w=2u l=0.9u ng=1              ; 20 uA out of PMOS stack
-XMSC pmid pmid vdd vdd sg13_hv_pmos w=19.2u l=0.45u ng=2          ; output PMOS / 125
+XMSC pmid pmid vdd vdd sg13_hv_pmos w=9.6u l=0.45u ng=2           ; output PMOS / 125
 XMSD vbp vbp pmid vdd sg13_hv_pmos w=20u l=0.45u ng=2             ; copy of MFP
 
 * MILLER COMPENSATION
-XCCP out cp cap_cmim w=10e-6 l=10e-6                          ; about 1.4 pF
+XCCP out cp cap_cmim w=13e-6 l=13e-6                              ; 0.25 pF, holds 55 deg at 220 ohm with the smaller PMOS gate
 XRZP cp gp vss rppd w=1e-6 l=12e-6 b=0
-XCCN out cn cap_cmim w=10e-6 l=10e-6
+XCCN out cn cap_cmim w=13e-6 l=13e-6
 XRZN cn gn vss rppd w=1e-6 l=12e-6 b=0
 
 * FEEDBACK DIVIDER

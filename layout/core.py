@@ -225,9 +225,9 @@ def comparator():
 # OUTPUT_STAGE
 
 OUTPUT_STAGE = devices("""
-XMPO   p out   gp     vdd  vdd  2400 0.45 200
+XMPO   p out   gp     vdd  vdd  1200 0.45 200
 XMNO   n out   gn     vss  vss  600  0.45 200
-XMRP   p dp    gp     vdd  vdd  12   0.45 1
+XMRP   p dp    gp     vdd  vdd  6    0.45 1
 XMRN   n dn    gn     vss  vss  3    0.45 1
 XMFP   p gn    vbp    gp   vdd  20   0.45 2
 XMFN   n gp    vbn    gn   vss  8    0.45 1
@@ -238,11 +238,11 @@ XMSB   n vbn   vbn    nmid vss  8    0.45 1
 XMNS1  n nref  nref   vss  vss  2    0.9  1
 XMPS2  p nref  ibias  vdd  vdd  10   0.9  2
 XMNS2  n vbp   nref   vss  vss  2    0.9  1
-XMSC   p pmid  pmid   vdd  vdd  19.2 0.45 2
+XMSC   p pmid  pmid   vdd  vdd  9.6  0.45 2
 XMSD   p vbp   vbp    pmid vdd  20   0.45 2
-XCCP   c out   -      cp   -    10   10   1
+XCCP   c out   -      cp   -    13   13   1
 XRZP   r cp    vss    gp   vss  1    12   1
-XCCN   c out   -      cn   -    10   10   1
+XCCN   c out   -      cn   -    13   13   1
 XRZN   r cn    vss    gn   vss  1    12   1
 XRF1   r out   vss    fb   vss  2    60   1
 XRF2   r fb    vss    vss  vss  2    60   1

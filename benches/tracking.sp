@@ -1,5 +1,5 @@
-tracking of the 500 kHz test waveform into 22 ohm
-.param rload=22
+tracking of a sine envelope into 22 ohm, the 500 kHz test waveform unless fenv is set
+.param rload=22 fenv=500k
 
 * SUPPLY
 * The run starts from zero with the supply ramping, so no operating point is needed.
@@ -15,7 +15,7 @@ Rt1 trim1 0 1k
 Rt0 trim0 0 1k
 
 * ENVELOPE FROM 50 OHM
-Venv envs 0 sin(0.625 0.5 500k)
+Venv envs 0 sin(0.625 0.5 {fenv})
 Rsrc envs env 50
 XPAD2 env 0 cparasitic c=200f
 

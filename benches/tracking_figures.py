@@ -4,7 +4,7 @@ import sys
 
 import numpy as np
 
-ENVELOPE_HZ = 500e3
+ENVELOPE_HZ = 500e3             # test waveform; the deck's fenv can change it
 ERROR_FROM = 4e-6               # after two envelope cycles
 WINDOW = (8e-6, 12e-6)          # inductor current settled, two whole cycles
 HARMONICS = 3                   # envelope terms removed before taking the ripple
@@ -63,20 +63,20 @@ def share_pct(time, inductor_current, out, rload, start=WINDOW[0], stop=WINDOW[1
     return 100 * mean(time, inductor_current, start, stop) / load
 
 
-def ripple_mv(time, out, env, start=WINDOW[0], stop=WINDOW[1], harmonics=HARMONICS):
+def ripple_mv(time, out, env, start=WINDOW[0], stop=WINDOW[1], harmonics=HARMONICS, envelope_hz=ENVELOPE_HZ):
     keep = window(time, start, stop)
     t = time[keep]
     error = out[keep] - 2 * env[keep]
     basis = [np.ones_like(t)]
     for k in range(1, harmonics + 1):
-        phase = 2 * np.pi * k * ENVELOPE_HZ * t
+        phase = 2 * np.pi * k * envelope_hz * t
         basis += [np.sin(phase), np.cos(phase)]
     basis = np.array(basis).T
     fit, *_ = np.linalg.lstsq(basis, error, rcond=None)
     return 1e3 * np.max(np.abs(error - basis @ fit))
 
 
-def figures(path, vdd, rload):
+def figures(path, vdd, rload, envelope_hz=ENVELOPE_HZ):
     wave = read(path)
     time = wave["time"]
     return {
@@ -84,7 +84,7 @@ def figures(path, vdd, rload):
         "efficiency_pct": efficiency_pct(time, wave["v(out)"], wave["i(vdd)"], vdd, rload),
         "fsw_mhz": switching_frequency_mhz(time, wave["v(lx)"], vdd),
         "share_pct": share_pct(time, wave["i(vil)"], wave["v(out)"], rload),
-        "ripple_mv": ripple_mv(time, wave["v(out)"], wave["v(env)"]),
+        "ripple_mv": ripple_mv(time, wave["v(out)"], wave["v(env)"], envelope_hz=envelope_hz),
     }
 
 
@@ -92,7 +92,8 @@ def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     vdd = float(os.environ["SIGNOFF_VDD"])
     rload = float(os.environ.get("SIGNOFF_RLOAD", "22"))
-    for name, value in figures(os.path.join(folder, "tracking.dat"), vdd, rload).items():
+    envelope_hz = float(os.environ.get("SIGNOFF_FENV", ENVELOPE_HZ))
+    for name, value in figures(os.path.join(folder, "tracking.dat"), vdd, rload, envelope_hz).items():
         print(f"{name} = {value:.6g}")
 
 

@@ -9,12 +9,14 @@ XM1 a inp tail vdd sg13_hv_pmos w=80u l=0.9u ng=8                 ; weak inversi
 XM2 b inn tail vdd sg13_hv_pmos w=80u l=0.9u ng=8
 
 * CROSS-COUPLED LOAD
-* Cross-coupled pair equal to the diodes: full regeneration, own hysteresis near zero.
+* Cross-coupled pair at 0.8 of the diodes, so the first stage has a defined gain of about
+* five diode loads at its trip point and no hysteresis of its own. A pair equal to the
+* diodes leaves the trip point balanced on load matching alone.
 * Long L because load mismatch moves one trip point and so the band width.
 XM3 a a vss vss sg13_hv_nmos w=4u l=3.6u ng=1
 XM4 b b vss vss sg13_hv_nmos w=4u l=3.6u ng=1
-XM5 a b vss vss sg13_hv_nmos w=4u l=3.6u ng=1
-XM6 b a vss vss sg13_hv_nmos w=4u l=3.6u ng=1
+XM5 a b vss vss sg13_hv_nmos w=3.2u l=3.6u ng=1
+XM6 b a vss vss sg13_hv_nmos w=3.2u l=3.6u ng=1
 
 * SECOND STAGE
 XM7 c a vss vss sg13_hv_nmos w=8u l=0.9u ng=1
@@ -32,12 +34,13 @@ XI3P cmp lo vdd vdd sg13_hv_pmos w=12u l=0.45u ng=2
 XI3N cmp lo vss vss sg13_hv_nmos w=6u l=0.45u ng=1
 
 * HYSTERESIS CURRENT
-* I_h = (6 + code) x 2.7 uA, 27 uA at mid-code 100.
-* 4% under 2 N I_h = 11.2 mA, because the pair and its delay add about 0.5 mA to the band.
-XMH0 h0 ibias vdd vdd sg13_hv_pmos w=8.06u l=2u ng=1              ; 6 units of 2.7 uA, always on
-XMH1 h1 ibias vdd vdd sg13_hv_pmos w=1.34u l=2u ng=1
-XMH2 h2 ibias vdd vdd sg13_hv_pmos w=2.69u l=2u ng=1
-XMH4 h4 ibias vdd vdd sg13_hv_pmos w=5.38u l=2u ng=1
+* I_h = (6 + code) x 2.8 uA, 28 uA at mid-code 100, one 1.4 um unit each.
+* 2 N I_h is 11.2 mA. The resistor corners move the reference, and the loop delay adds
+* to the band, so the band spreads from about 10.3 mA (slow_hot) to 12.1 mA (fast_cold).
+XMH0 h0 ibias vdd vdd sg13_hv_pmos w=8.4u l=2u ng=1               ; 6 units, always on
+XMH1 h1 ibias vdd vdd sg13_hv_pmos w=1.4u l=2u ng=1
+XMH2 h2 ibias vdd vdd sg13_hv_pmos w=2.8u l=2u ng=1
+XMH4 h4 ibias vdd vdd sg13_hv_pmos w=5.6u l=2u ng=1
 XMS0 ih vss h0 vdd sg13_hv_pmos w=2u l=0.45u ng=1
 XMS1 ih t0b h1 vdd sg13_hv_pmos w=2u l=0.45u ng=1
 XMS2 ih t1b h2 vdd sg13_hv_pmos w=2u l=0.45u ng=1

@@ -162,8 +162,8 @@ XM1    p a     inp    tail vdd  80   0.9  8
 XM2    p b     inn    tail vdd  80   0.9  8
 XM3    n a     a      vss  vss  4    3.6  1
 XM4    n b     b      vss  vss  4    3.6  1
-XM5    n a     b      vss  vss  4    3.6  1
-XM6    n b     a      vss  vss  4    3.6  1
+XM5    n a     b      vss  vss  3.2  3.6  1
+XM6    n b     a      vss  vss  3.2  3.6  1
 XM7    n c     a      vss  vss  8    0.9  1
 XM8    n o1    b      vss  vss  8    0.9  1
 XM9    p c     c      vdd  vdd  16   0.9  2
@@ -175,10 +175,10 @@ XI2P   p lo    hi     vdd  vdd  4    0.45 1
 XI2N   n lo    hi     vss  vss  2    0.45 1
 XI3P   p cmp   lo     vdd  vdd  12   0.45 2
 XI3N   n cmp   lo     vss  vss  6    0.45 1
-XMH0   p h0    ibias  vdd  vdd  8.06 2    1
-XMH1   p h1    ibias  vdd  vdd  1.34 2    1
-XMH2   p h2    ibias  vdd  vdd  2.69 2    1
-XMH4   p h4    ibias  vdd  vdd  5.38 2    1
+XMH0   p h0    ibias  vdd  vdd  8.4  2    1
+XMH1   p h1    ibias  vdd  vdd  1.4  2    1
+XMH2   p h2    ibias  vdd  vdd  2.8  2    1
+XMH4   p h4    ibias  vdd  vdd  5.6  2    1
 XMS0   p ih    vss    h0   vdd  2    0.45 1
 XMS1   p ih    t0b    h1   vdd  2    0.45 1
 XMS2   p ih    t1b    h2   vdd  2    0.45 1
@@ -193,8 +193,8 @@ XMSP   p inp   lo     ih   vdd  4    0.45 1
 XMSN   p inn   hi     ih   vdd  4    0.45 1
 XMEN   p ibias en     vdd  vdd  2    0.45 1
 """)
-UNIT = 1.345            # I_h unit finger, 2.7 uA
-LOAD = 2.0              # half of each load device, for a common centroid of all four
+UNIT = 1.4              # I_h unit finger, 2.8 uA
+LOAD = 0.8              # load finger: 5 for each diode, 4 for each cross-coupled device
 
 
 def comparator():
@@ -203,8 +203,8 @@ def comparator():
         Group("n", "vss", [
             Row([strip(t, ["XM7", "XM8"]), single(t, "XI1N"), single(t, "XI2N"), single(t, "XI3N"),
                  strip(t, ["XT0N", "XT1N"]), single(t, "XT2N")]),
-            Row([strip(t, ["XM3", "XM5"], unit=LOAD), strip(t, ["XM6", "XM4"], unit=LOAD)]),
-            Row([strip(t, ["XM4", "XM6"], unit=LOAD), strip(t, ["XM5", "XM3"], unit=LOAD)]),
+            Row([strip(t, ["XM3", "XM5", "XM4", "XM6", "XM3", "XM5", "XM4", "XM6", "XM3"], unit=LOAD)]),
+            Row([strip(t, ["XM4", "XM6", "XM3", "XM5", "XM4", "XM6", "XM3", "XM5", "XM4"], unit=LOAD)]),
         ]),
         Group("p", "vdd", [
             Row([strip(t, interleave(t, "XM1", "XM2", rows=2, row=0))]),

@@ -15,9 +15,9 @@ VDD = 3.3
 RLOAD = 22.0
 
 
-def sine_run(error=None, lx=None, supply=None, inductor=None):
+def sine_run(error=None, lx=None, supply=None, inductor=None, envelope_hz=500e3):
     time = np.arange(0, 12e-6 + 0.5e-9, 1e-9)
-    env = 0.625 + 0.5 * np.sin(2 * np.pi * 500e3 * time)
+    env = 0.625 + 0.5 * np.sin(2 * np.pi * envelope_hz * time)
     out = 2 * env + (0 if error is None else error(time))
     return {
         "time": time,
@@ -104,6 +104,15 @@ def test_ripple_removes_envelope_harmonics():
     assert tf.ripple_mv(wave["time"], wave["v(out)"], wave["v(env)"]) == pytest.approx(4, rel=0.02)
 
 
+def test_ripple_follows_a_slower_envelope():
+    # Harmonics of a 250 kHz envelope stay in the ripple if the fit assumes 500 kHz.
+    error = lambda t: 0.050 * np.sin(2 * np.pi * 250e3 * t) + 0.030 * np.sin(2 * np.pi * 750e3 * t) \
+        + 0.004 * np.sin(2 * np.pi * 7.3e6 * t)
+    wave = sine_run(error=error, envelope_hz=250e3)
+    assert tf.ripple_mv(wave["time"], wave["v(out)"], wave["v(env)"], envelope_hz=250e3) == pytest.approx(4, rel=0.02)
+    assert tf.ripple_mv(wave["time"], wave["v(out)"], wave["v(env)"]) > 40
+
+
 def test_ripple_of_clean_output_is_zero():
     wave = sine_run()
     assert tf.ripple_mv(wave["time"], wave["v(out)"], wave["v(env)"]) == pytest.approx(0, abs=1e-6)
@@ -123,6 +132,21 @@ def test_file_round_trip(tmp_path):
     assert result["efficiency_pct"] == pytest.approx(50, rel=1e-3)
     assert result["fsw_mhz"] == pytest.approx(1.0, abs=0.26)
     assert result["share_pct"] == pytest.approx(70, rel=1e-3)
+
+
+def test_command_reads_the_envelope_frequency(tmp_path):
+    wave = sine_run(error=lambda t: 0.050 * np.sin(2 * np.pi * 250e3 * t) + 0.004 * np.sin(2 * np.pi * 7.3e6 * t),
+                    supply=lambda t, out: -2 * out**2 / RLOAD / VDD, envelope_hz=250e3)
+    write(tmp_path / "tracking.dat", wave)
+    ripples = {}
+    for fenv in ("250000", "500000"):
+        environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD="3.3", SIGNOFF_FENV=fenv)
+        result = subprocess.run([sys.executable, str(ROOT / "benches" / "tracking_figures.py")],
+                                env=environment, capture_output=True, text=True, check=True)
+        printed = dict(line.split(" = ") for line in result.stdout.splitlines())
+        ripples[fenv] = float(printed["ripple_mv"])
+    assert ripples["250000"] == pytest.approx(4, rel=0.02)
+    assert ripples["500000"] > 40
 
 
 def test_short_run_fails(tmp_path):

@@ -1,8 +1,10 @@
 CONFIG := signoff/hilotrack.toml
+CORE := signoff/hilotrack_core.toml
+CORE_CELLS := ota output_stage replica_sense comparator
 CORNERS := typ slow_cold slow_hot fast_cold fast_hot
 PYTHON ?= python3
 
-.PHONY: tracking test check signoff sizing layout picture hysteresis-corners clean
+.PHONY: tracking test check signoff sizing layout extracted picture hysteresis-corners clean
 
 # main job: the whole circuit on the test waveform at typ
 tracking:
@@ -12,13 +14,15 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # what CI runs
-check: test layout signoff
+check: test layout extracted signoff
 
 signoff:
-	@signoff run $(CONFIG); status=$$?; \
+	@status=0; \
+	signoff run $(CORE) || status=$$?; \
+	signoff run $(CONFIG) || status=$$?; \
 	echo "== analysis time of each run, as ngspice reports it (s)"; \
-	grep -r "Total analysis time" build/signoff/hilotrack/spec --include=run.log \
-	  | sed -e 's#build/signoff/hilotrack/spec/##' -e 's#/run.log:Total analysis time (seconds) = # #' | sort; \
+	grep -r "Total analysis time" build/signoff/hilotrack/spec build/signoff/hilotrack_core/spec --include=run.log \
+	  | sed -e 's#build/signoff/##' -e 's#/spec/# #' -e 's#/run.log:Total analysis time (seconds) = # #' | sort; \
 	echo "== signoff/pending"; \
 	cat signoff/pending; \
 	exit $$status
@@ -26,6 +30,12 @@ signoff:
 # GDS of the drawn core, one file a cell in build/layout
 layout:
 	$(PYTHON) layout/core.py
+
+# Magic's netlists of the drawn core in build/extracted, and in build/merged the same
+# with the fingers of each array merged, which the whole-circuit benches simulate
+extracted: layout
+	signoff extract $(CORE) $(CORE_CELLS)
+	$(PYTHON) layout/merge.py $(CORE_CELLS)
 
 # doc/core_layout.png from the GDS; PYTHON_EXE must have the klayout module
 picture: layout

@@ -1,0 +1,4 @@
+* pair, extracted by Magic
+.subckt pair a b g vdd vss
+X0 a g vss vss sg13_hv_nmos ad=0.38p pd=2.38u as=0.68p ps=4.68u w=2q l=0.45u pre_layout=0
+.ends pair

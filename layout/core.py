@@ -240,9 +240,9 @@ XMPS2  p nref  ibias  vdd  vdd  10   0.9  2
 XMNS2  n vbp   nref   vss  vss  2    0.9  1
 XMSC   p pmid  pmid   vdd  vdd  9.6  0.45 2
 XMSD   p vbp   vbp    pmid vdd  20   0.45 2
-XCCP   c out   -      cp   -    13   13   1
+XCCP   c out   -      cp   -    16   16   1
 XRZP   r cp    vss    gp   vss  1    12   1
-XCCN   c out   -      cn   -    13   13   1
+XCCN   c out   -      cn   -    16   16   1
 XRZN   r cn    vss    gn   vss  1    12   1
 XRF1   r out   vss    fb   vss  2    60   1
 XRF2   r fb    vss    vss  vss  2    60   1

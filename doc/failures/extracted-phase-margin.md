@@ -32,4 +32,13 @@ A smaller part comes from junctions that are not in the layout. Magic gives the 
 
 ## Fix
 
-Not fixed yet. The margin must be measured again on the extracted core once the ota and output_stage sizes change.
+The extracted core keeps its post-layout models, so the compensation was set on it. After the output PMOS was halved, the margin at 220 ohm on the extracted core was 53.4 degrees at typ and 45.3 at fast_hot with 0.25 pF Miller capacitors. They are now 16 um squares (0.38 pF), which moves the 220 ohm crossover down by about 6% and the phase at crossover up by 13 to 14 degrees. Extracted core, `signoff sim signoff/hilotrack.toml loop_gain|closed_loop --corner CORNER`:
+
+| Corner | 220 ohm margin, 0.25 pF (deg) | 220 ohm margin, 0.38 pF (deg) | 1-dB bandwidth, 0.38 pF (MHz) |
+|---|---|---|---|
+| typ | 53.4 | 67.1 | 19.5 |
+| slow_hot | 54.3 | 67.8 | 13.1 |
+| fast_cold | 57.3 | 71.6 | 28.4 |
+| fast_hot | 45.3 | 58.3 | 19.9 |
+
+The bandwidth at slow_hot falls from 15.6 to 13.1 MHz, still 31% above the 10 MHz limit.

@@ -1,5 +1,6 @@
 tracking of a sine envelope into 22 ohm, the 500 kHz test waveform unless fenv is set
-.param rload=22 fenv=500k
+.param rload=22 fenv=500k tmax=1n
+.csparam tmax={tmax}
 
 * SUPPLY
 * The run starts from zero with the supply ramping, so no operating point is needed.
@@ -32,7 +33,7 @@ Rl out 0 {rload}
 Cl out 0 20p
 
 .control
-tran 1n 12u 0 1n uic
+tran 1n 12u 0 $&tmax uic
 linearize v(out) v(env) v(lx) i(vdd) i(vil)
 set wr_singlescale
 set wr_vecnames

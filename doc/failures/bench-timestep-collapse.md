@@ -4,16 +4,26 @@
 
 Runs of the whole circuit and of the hysteresis bench stopped with "Timestep too small". ngspice named a pin or enable node (en, trim2, active, ib_cmp) as the trouble node, and the time moved with every change of options. In the hysteresis bench 1 or 2 of the 20 mismatch samples at slow_cold failed, so the row could not be measured, and the nominal run at fast_cold failed at the first comparator decision.
 
+Later the tracking deck with its envelope at 250 kHz, nothing else changed, stopped at typ at 3.47 us with "trouble with node en". With the step ceiling raised from 1 ns to 10 ns, the 500 kHz run stopped at 2.28 us, and the hold bench at 1.86 us.
+
 ## Cause
 
-Every collapse we looked at came at a comparator decision or a driver edge. A small deck of the comparator and switch_driver reproduced it, and the driver alone also failed in its DC operating point. In one whole-circuit run the supply current and several internal PSP nodes of the driver alternated from one time point to the next just before the collapse. The named nodes are high-impedance nets that fan out to many gates. The Newton iteration did not meet the default current tolerance of 1 pA at those nets while everything around them switched. Changing the integration method, vntol, itl4, chgtol or gmin only moved the failure.
+A NaN in the kit's PSP103 model, which ngspice cannot clear once it is in the solution.
+
+- The hold bench with a 10 ns step ceiling is a reproducer of 45 s. Run under gdb with the invalid-operation exception unmasked in MXCSR from 1 us on, it traps in `eval_0` of psp103.osdi, in a call to `log` with a negative argument (-76.7), for the PMOS power switch `x1.xmpsw`. The 250 kHz tracking run traps at the same call site, for the load `xdrv.xmload1` of the hold-timer comparator (argument -1.6).
+- The call site is the flicker-noise term of PSP103 (`Sfl = (NFA - NFB N1 + NFC N1^2) ln((Nm1 + 0.5 dN1) / (Nm1 - 0.5 dN1))`, the bracket being the inversion charge at the drain end), identified from the disassembly around the call.
+- A library put in front of `log` (LD_PRELOAD, scratch only) saw the same two negative arguments at that site first, and NaN arguments at a dozen other call sites right after, so the NaN reaches the node voltages. ngspice 45 asks every OSDI model for its noise in every transient load, so a noise term that fails also fails the solution.
+- The argument is never negative at a converged point. DC sweeps of both 3.3 V devices from -1000 to 1000 V on every terminal, and a grid of operating points inside the rails, gave no negative argument. It comes from a Newton iterate that is far from the solution, which is likely when one time step has to cover a switching sequence of the driver.
+- When a Newton iteration fails, ngspice cuts the step by 8 and starts the next iteration from the failed iterate, not from the last accepted point. Every later iterate is NaN, so the step falls to 1e-20 s. ngspice then names the trouble node as the first free node of the deck (en in the tracking deck), which has nothing to do with the cause.
+- The same picture explains the earlier observations: the failure moves with any change of options, because it depends on the step sequence; it does not depend on the iteration limit (itl4 = 100 failed at the same instant as itl4 = 10), the solver (KLU failed 7 ns later than Sparse), the integration method (trap failed too) or rshunt (1e9 ohm failed too); and gear of order 1 and smaller steps (trtol = 3) passed, because their iterates stay closer to the solution.
+
+Neither the model nor the simulator is the project's to change. The cross-coupled load of the comparator, equal to its diodes, was a suspect, since it leaves the first stage without a defined gain at its trip point. The NaN did not come from the comparator, but the load was changed anyway (0.8 of the diodes, comparator.spice), because the trip point no longer rests on load matching alone.
 
 ## Fix
 
-- abstol is 1 nA in every run. With it the hysteresis run at fast_cold, which failed every time before, passes. The smallest current that any figure rests on is the 27 uA of I_h.
-- The quiescent and hysteresis benches set trtol = 3. With abstol alone the quiescent run at typ and one of the 20 hysteresis samples still collapsed in a full run. trtol = 3 is not set for the tracking bench, because it made each tracking run take over 5 minutes of CPU, and the tracking runs have not collapsed at the default.
-- Every transient bench of the whole circuit starts from zero (uic) with the supply ramping in 0.3 us and enable following, so no DC operating point of the latches is solved.
-- The hysteresis bench puts a 100 fF wire load on active, about what the chip-level wiring of that net adds.
-- rshunt = 1e12 ohm is added to the simulator options.
+- abstol is 1 nA in every run, and every transient bench of the whole circuit starts from zero (uic) with the supply ramping, as before.
+- The quiescent and hysteresis benches keep trtol = 3.
+- The tracking deck keeps a step ceiling of 1 ns, which the 500 kHz runs at all five corners have passed. Its ceiling is the parameter tmax. The 250 kHz case runs with 0.5 ns, with which it completes at typ (39,685 time points, 681 s of analysis on the schematic, against a stop at 11.6 us with 1 ns after the comparator change). It is kept as the row slow_envelope_fsw.
+- Larger steps are not used to save time. The 500 kHz run with a 10 ns ceiling stopped at 2.28 us, and reltol = 1e-3 with a 1 ns ceiling stopped at 1.41 and 3.21 us.
 
-Runs at reltol = 1e-3, which would take a sixth of the CPU time, still collapse within the first 2.5 us, so every bench keeps reltol = 1e-4.
+A run can still stop this way, since a smaller step only makes a stray iterate less likely. A stop is a failed run, never a figure, and its log names the time.

@@ -64,8 +64,8 @@ transistor runs.
      - time_us counted from the later of enable and vdd at 95%, zero if already settled,
        no value if it never settles. A 1 ms ramp and a zero-current operating point are
        added.
-     - startup bench at every corner. The planted fault that removes the start-up
-       device is not built yet and is listed in signoff/pending.
+     - startup bench at every corner, and the planted fault
+       tests/faults/bias_no_startup.patch, which the startup row catches.
    * - F6
      - The quiescent budget left out the ripple that the linear stage sources at idle.
      - moderate
@@ -82,11 +82,9 @@ transistor runs.
    * - F8
      - Ten tracking runs of up to 10 minutes each do not fit CI.
      - moderate
-     - One tracking run must stay under 5 minutes of CPU.
-     - ``make check`` prints the analysis time of every run. With eight runs at once,
-       one tracking run took 146 to 215 s in one full run and 268 to 422 s in another
-       of the same circuits, so the budget has no margin. Listed in signoff/pending
-       as tracking_cpu.
+     - One tracking run should stay under 5 minutes of CPU.
+     - ``make check`` prints the analysis time of every run. Not met: see G2. Listed in
+       signoff/pending as tracking_cpu.
    * - R1
      - The bandwidth row of the locked configuration is judged on the schematic with
        wire loads, while the specification asks for 10 MHz on the extracted core. Layout
@@ -96,8 +94,8 @@ transistor runs.
      - An analog configuration for the drawn core (ota, output_stage, replica_sense,
        comparator) that runs closed_loop on the extracted netlist at every corner with
        the 10 MHz limit.
-     - Not built yet. The requirement stands in signoff/pending as
-       bandwidth_extracted until that configuration passes.
+     - signoff/hilotrack_core.toml, row bandwidth_extracted on Magic's own extraction at
+       all five corners.
    * - R2
      - I_h is a copy of a reference current set by rppd resistors, so it moves with the
        resistor corner (260 ohm/sq nominal, 234 at bcs, 286 at wcs). The band then
@@ -114,3 +112,74 @@ transistor runs.
      - serious
      - Loads at L = 3.6 um and an input pair four times wider. Sigma fell to 2.9%.
      - hysteresis_band row at slow_cold, 20 samples.
+   * - G1
+     - The tracking deck on a 250 kHz envelope stopped at typ with "timestep too small"
+       at 3.47 us. The cause is a NaN from the flicker-noise term of the kit's PSP103,
+       which ngspice 45 evaluates in every transient load, in a Newton iterate far from
+       the solution. ngspice restarts a cut step from the failed iterate, so the NaN
+       never clears (doc/failures/bench-timestep-collapse.md).
+     - serious
+     - The model and the simulator are not ours to change. Steps stay small so that
+       iterates stay near the solution: a 1 ns ceiling for the test waveform and 0.5 ns
+       for the 250 kHz case. The comparator's cross-coupled load is now 0.8 of its
+       diodes, so its trip point no longer rests on load matching.
+     - row slow_envelope_fsw: tracking on the 250 kHz envelope at typ in CI, which must
+       complete and switch within 0.5 to 2 MHz.
+   * - G2
+     - One tracking run takes 468 to 648 s of analysis time with eight runs sharing the
+       cores. The time goes into PSP evaluation (81% of it is matrix load) and into
+       23,000 time points, half of them held at the 1 ns ceiling.
+     - moderate
+     - Tried: a 10 ns ceiling (25% fewer points, but the run stopped at 2.28 us, see
+       G1), reltol = 1e-3 (stopped at 1.41 and 3.21 us, and no fewer points per
+       microsecond), KLU (6% faster, stops as well). Kept: the merged extraction of G3,
+       so the drawn core has 193 transistors and not 822 (94 in the schematic).
+     - ``make check`` prints every run's analysis time. Not met, listed in
+       signoff/pending as tracking_cpu with the measured times. The README adds up the
+       CI plan.
+   * - G3
+     - Magic gives one device per finger: 822 transistors in the four core blocks in
+       place of 94, which would more than double every whole-circuit run.
+     - serious
+     - layout/merge.py merges identical fingers back into one device with m copies
+       (merging into one ng would count the gate resistance once for the whole array).
+       signoff/hilotrack.toml simulates these netlists through its ``extracted`` key,
+       and signoff/hilotrack_core.toml judges the bandwidth on Magic's own.
+     - tests/test_merge.py. signoff accepts the merged netlists (match and capacitance);
+       closed_loop at slow_hot agrees within 0.2% between the two extractions.
+   * - G4
+     - The replicas were devices of replica_sense but must be drawn inside the arrays of
+       output_stage, so neither cell could pass LVS.
+     - serious
+     - The replica fingers moved into output_stage with their drains as ports dp and
+       dn, one finger in the middle of the middle row of each array.
+     - LVS of output_stage, and the hysteresis row on the extracted core.
+   * - G5
+     - 10.6 MHz of 1-dB bandwidth at slow_hot on the schematic, 6% over the limit before
+       layout.
+     - moderate
+     - Output PMOS halved to 1.2 mm at the same idle current, so its gate, which sets
+       the crossover into 22 ohm, carries half the capacitance. On the extracted core the
+       margin at 220 ohm then fell to 45 deg at fast_hot, and the Miller capacitors went
+       to 0.38 pF (doc/failures/extracted-phase-margin.md).
+     - closed_loop and loop_gain in both configurations at all five corners.
+   * - G6
+     - The tracking error at typ is set by the class-AB crossover.
+     - moderate
+     - The model must carry the crossover as measured.
+     - Comes with the model; listed in signoff/pending.
+   * - G7
+     - The model's f_sw agreement is a plateau comparison.
+     - moderate
+     - Edge counts over the same whole periods on both sides.
+     - Comes with the model and its t_hold sweep; listed in signoff/pending.
+   * - G8
+     - A hold-timer resistor at half length would not be caught by any row.
+     - moderate
+     - A row of the project's own on hold.thold_ns and a planted fault aimed at it.
+     - Comes with the model's plateau analysis; listed in signoff/pending.
+   * - G9
+     - Power-down cases with the load on cannot reach negative inductor current.
+     - moderate
+     - Peak-current case with the load, both band edges and en rising with no load.
+     - Comes with the power_down bench; listed in signoff/pending.

@@ -2,7 +2,7 @@ CONFIG := signoff/hilotrack.toml
 CORNERS := typ slow_cold slow_hot fast_cold fast_hot
 PYTHON ?= python3
 
-.PHONY: tracking test check signoff sizing hysteresis-corners clean
+.PHONY: tracking test check signoff sizing hysteresis-corners crossed-corners clean
 
 # main job: the whole circuit on the test waveform at typ
 tracking:
@@ -36,6 +36,47 @@ hysteresis-corners:
 	    || echo "$$corner: run failed" >> runs/hysteresis_corners.txt; \
 	done
 	@cat runs/hysteresis_corners.txt
+
+# CROSSED CORNERS
+# Each block's shortest bench at the pairings of supply, temperature, MOS and passives that the
+# locked corners leave out, recorded whether it passes or not. The crossings live in their own
+# configuration, because CI runs every configuration under signoff/.
+# Slow MOS with bcs passives and fast MOS with wcs passives run at the end of the temperature
+# range that is worse for what each bench judges:
+#   closed_loop, loop_gain  hot, where gm and bandwidth are lowest
+#   hysteresis              cold with bcs and hot with wcs, because the band follows I_h, which
+#                           bcs raises and wcs lowers, and it is higher cold than hot at every corner
+#   hold                    cold with bcs (shortest dead time and pulse), hot with wcs (longest)
+#   startup                 cold, where thresholds are highest and leakage least
+CROSSED_CONFIG := runs/crossed_corners.toml
+CROSSINGS := slow_cold_high_supply fast_hot_low_supply fast_cold_low_supply typ_passives_wcs typ_passives_bcs
+CROSSED_RUNS := \
+  $(foreach c,$(CROSSINGS) slow_passives_bcs_hot fast_passives_wcs_hot,closed_loop.$(c) loop_gain.$(c)) \
+  $(foreach c,$(CROSSINGS) slow_passives_bcs_cold fast_passives_wcs_hot,hysteresis.$(c) hold.$(c)) \
+  $(foreach c,$(CROSSINGS) slow_passives_bcs_cold fast_passives_wcs_cold,startup.$(c))
+
+crossed-corners:
+	@rm -rf build/crossed
+	@$(MAKE) --no-print-directory -j 2 $(CROSSED_RUNS:%=build/crossed/%.txt)
+	@{ echo "# crossed corners, schematic with estimated wire loads, no mismatch, written by make crossed-corners ($$(date -u +%Y-%m-%d))"; \
+	  echo "# signoff sim $(CROSSED_CONFIG) BENCH --corner CROSSING --at vdd=ITS_SUPPLY --samples 0"; \
+	  for run in $(CROSSED_RUNS); do echo; cat build/crossed/$$run.txt; done; } > runs/crossed_corners.txt
+	@cat runs/crossed_corners.txt
+
+# one bench at one crossing; a missed row or a failed run is written down with signoff's exit status
+# The crossing's own supply is passed with --at, because some rows carry a supply of their own.
+build/crossed/%.txt:
+	@mkdir -p build/crossed
+	@bench=$(basename $*); crossing=$(patsubst .%,%,$(suffix $*)); \
+	supply=$$(sed -n "/^name = \"$$crossing\"/,/^vdd/s/^vdd = //p" $(CROSSED_CONFIG)); \
+	signoff sim -j 1 $(CROSSED_CONFIG) $$bench --corner $$crossing --at vdd=$$supply --samples 0 \
+	  --out build/crossed/$* > $@.log 2>&1; \
+	status=$$?; \
+	{ echo "## $$bench at $$crossing"; \
+	  deck=$$(find build/crossed/$* -name run.sp | sort | head -1); \
+	  if [ -n "$$deck" ]; then head -1 $$deck; else echo "no deck written"; fi; \
+	  cat $@.log; \
+	  if [ $$status -ne 0 ]; then echo "signoff exit status $$status"; fi; } > $@
 
 clean:
 	rm -rf build

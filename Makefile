@@ -73,10 +73,10 @@ CROSSED_RUNS := \
   $(foreach c,$(CROSSINGS) slow_passives_bcs_cold fast_passives_wcs_hot,hysteresis.$(c) hold.$(c)) \
   $(foreach c,$(CROSSINGS) slow_passives_bcs_cold fast_passives_wcs_cold,startup.$(c))
 
-crossed-corners:
+crossed-corners: extracted
 	@rm -rf build/crossed
 	@$(MAKE) --no-print-directory -j 2 $(CROSSED_RUNS:%=build/crossed/%.txt)
-	@{ echo "# crossed corners, schematic with estimated wire loads, no mismatch, written by make crossed-corners ($$(date -u +%Y-%m-%d))"; \
+	@{ echo "# crossed corners, drawn core from its merged extraction, switch_driver and bias schematic, no mismatch, written by make crossed-corners ($$(date -u +%Y-%m-%d))"; \
 	  echo "# signoff sim $(CROSSED_CONFIG) BENCH --corner CROSSING --at vdd=ITS_SUPPLY --samples 0"; \
 	  for run in $(CROSSED_RUNS); do echo; cat build/crossed/$$run.txt; done; } > runs/crossed_corners.txt
 	@cat runs/crossed_corners.txt

@@ -23,7 +23,16 @@ Cen en 0 50f
 Vready ready_source 0 PWL(0 0 50n 0 52n {vdd})
 Rready ready_source ready 1k
 Cready ready 0 50f
-Iibias ibias 0 20u
+
+* REFERENCE
+* ibias comes from the bias block as in the whole circuit, so the driver sees the
+* spread of its reference over the corners. The other sinks feed input mirrors.
+XBIAS active bias_ready ib_ota ib_out ib_rep ib_cmp ibias vdd 0 bias
+XCready bias_ready 0 cparasitic c=20f
+XLOTA ib_ota ib_ota vdd vdd sg13_hv_pmos w=40u l=1u ng=4
+XLOUT ib_out ib_out vdd vdd sg13_hv_pmos w=40u l=1u ng=4
+XLREP ib_rep ib_rep vdd vdd sg13_hv_pmos w=40u l=1u ng=4
+XLCMP ib_cmp ib_cmp vdd vdd sg13_hv_pmos w=40u l=1u ng=4
 
 * LOAD
 * out ramps with the supply so that the inductor starts with no current.

@@ -143,13 +143,33 @@ Xforce force_low_b force_high_b forced vdd vss switch_driver_nand2
 Xforce2 forced forced_b vdd vss switch_driver_inv
 
 * PULSE WIDTH
-* 5 uA into 0.13 pF reaches the inverter threshold in about 45 ns.
-XMpsrc psrc ibias vdd vdd sg13_hv_pmos w=2u l=2u ng=1 m=1        $ 5 uA
-XMpon pulse_ramp forced_b psrc vdd sg13_hv_pmos w=2u l=0.45u ng=1 m=1
+* The ramp charges from vdd through rppd and is compared with vdd/2 from a divider of the
+* same rppd, so neither the supply nor ibias sets the width.
+XMpon pulse_top forced_b vdd vdd sg13_hv_pmos w=4u l=0.45u ng=1 m=1
+XRpulse pulse_top pulse_ramp vss rppd w=0.5e-6 l=202e-6 b=0        $ 104 kohm
 XMpclr pulse_ramp forced_b vss vss sg13_hv_nmos w=4u l=0.45u ng=1 m=1
-XCpulse pulse_ramp vss cap_cmim w=9.2e-6 l=9.2e-6                  $ 50 ns pulse
-Xpd1 pulse_ramp pulse_ramp_b vdd vss switch_driver_inv
-Xpd2 pulse_ramp_b pulse_done vdd vss switch_driver_inv
+XCpulse pulse_ramp vss cap_cmim w=18.3e-6 l=18.3e-6                $ 0.5 pF
+
+* PULSE THRESHOLD
+* Its own divider, because the hold timer's threshold dips by 60 mV when its ramp is reset
+* at the start of every forced pulse.
+XRptop vdd pulse_threshold vss rppd w=0.5e-6 l=390e-6 b=0         $ 8 uA divider
+XRpbot pulse_threshold pulse_foot vss rppd w=0.5e-6 l=390e-6 b=0
+XMpdivoff pulse_foot active vss vss sg13_hv_nmos w=4u l=0.45u ng=1 m=1
+XCpthr pulse_threshold vss cap_cmim w=10e-6 l=10e-6                 $ kickback filter
+
+* PULSE COMPARATOR
+* The 32:1 pair trips early by its V_GS difference, which grows at the slow corner and with
+* temperature, where the gates and dead time that follow are slowest. The gate of XMpinr is
+* about a fifth of the ramp capacitance and follows the oxide (4%) rather than the MIM
+* corner (10%), which narrows the spread of the RC product.
+XMptail pulse_tail nbias vss vss sg13_hv_nmos w=2u l=2u ng=1 m=4   $ 20 uA
+XMpinr pulse_end pulse_ramp pulse_tail vss sg13_hv_nmos w=64u l=1u ng=8 m=1
+XMpint pulse_mirror pulse_threshold pulse_tail vss sg13_hv_nmos w=2u l=1u ng=1 m=1
+XMpload1 pulse_mirror pulse_mirror vdd vdd sg13_hv_pmos w=2u l=1u ng=1 m=1
+XMpload2 pulse_end pulse_mirror vdd vdd sg13_hv_pmos w=2u l=1u ng=1 m=1
+XMpendoff pulse_end active_b vss vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1 $ force latches reset while inactive
+Xpd pulse_end pulse_done vdd vss switch_driver_inv
 
 * SWITCH REQUESTS
 * Normal operation follows state. During power-down each switch acts as a rectifier.
@@ -253,6 +273,9 @@ XCW5 ramp vss cparasitic c=12f
 XCW6 threshold vss cparasitic c=12f
 XCW7 expired vss cparasitic c=12f
 XCW8 pulse_done vss cparasitic c=12f
+XCW22 pulse_ramp vss cparasitic c=12f
+XCW23 pulse_end vss cparasitic c=12f
+XCW24 pulse_threshold vss cparasitic c=12f
 XCW9 p_req_b vss cparasitic c=12f
 XCW10 n_req_b vss cparasitic c=12f
 XCW11 p_not_off vss cparasitic c=12f

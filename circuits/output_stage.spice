@@ -12,21 +12,22 @@ XMRP dp gp vdd vdd sg13_hv_pmos w=6u l=0.45u ng=1
 XMRN dn gn vss vss sg13_hv_nmos w=3u l=0.45u ng=1
 
 * CLASS-AB CONTROL
-XMFP gn vbp gp vdd sg13_hv_pmos w=20u l=0.45u ng=2
-XMFN gp vbn gn vss sg13_hv_nmos w=8u l=0.45u ng=1
+XMFP gn vbp gp vdd sg13_hv_pmos w=40u l=0.45u ng=4                ; 28 uA of the 92 uA branch
+XMFN gp vbn gn vss sg13_hv_nmos w=16u l=0.45u ng=2                ; 63 uA, twice its stack copy
 
 * TRANSLINEAR STACKS
-* Each stack holds a 1/125 copy of its output device. Drain voltage and body effect
-* differ, so the idle current comes out at about 155 times the stack current (3.2 mA).
-XMREF ibias ibias vdd vdd sg13_hv_pmos w=10u l=0.9u ng=2
-XMPS vbn ibias vdd vdd sg13_hv_pmos w=10u l=0.9u ng=2          ; 20 uA into NMOS stack
-XMSA nmid nmid vss vss sg13_hv_nmos w=4.8u l=0.45u ng=1           ; output NMOS / 125
-XMSB vbn vbn nmid vss sg13_hv_nmos w=8u l=0.45u ng=1              ; copy of MFN
-XMNS1 nref nref vss vss sg13_hv_nmos w=2u l=0.9u ng=1
-XMPS2 nref ibias vdd vdd sg13_hv_pmos w=10u l=0.9u ng=2
-XMNS2 vbp nref vss vss sg13_hv_nmos w=2u l=0.9u ng=1              ; 20 uA out of PMOS stack
-XMSC pmid pmid vdd vdd sg13_hv_pmos w=9.6u l=0.45u ng=2           ; output PMOS / 125
-XMSD vbp vbp pmid vdd sg13_hv_pmos w=20u l=0.45u ng=2             ; copy of MFP
+* Each stack holds a 1/91 copy of its output device, and the floating pair runs at
+* about twice the current density of the stack copies. The idle current comes out at
+* about 125 times the stack current (2.5 mA).
+XMREF ibias ibias vdd vdd sg13_hv_pmos w=20u l=1.8u ng=4          ; L 1.8 for matching of the stack feeds
+XMPS vbn ibias vdd vdd sg13_hv_pmos w=20u l=1.8u ng=4          ; 20 uA into NMOS stack
+XMSA nmid nmid vss vss sg13_hv_nmos w=6.6u l=0.45u ng=1           ; output NMOS / 91
+XMSB vbn vbn nmid vss sg13_hv_nmos w=8u l=0.45u ng=1              ; half of MFN
+XMNS1 nref nref vss vss sg13_hv_nmos w=8u l=1.8u ng=1             ; 8/1.8, at 2/0.9 each spread the idle current by 1.6%
+XMPS2 nref ibias vdd vdd sg13_hv_pmos w=20u l=1.8u ng=4
+XMNS2 vbp nref vss vss sg13_hv_nmos w=8u l=1.8u ng=1              ; 20 uA out of PMOS stack
+XMSC pmid pmid vdd vdd sg13_hv_pmos w=13.2u l=0.45u ng=2          ; output PMOS / 91
+XMSD vbp vbp pmid vdd sg13_hv_pmos w=20u l=0.45u ng=2             ; half of MFP
 
 * MILLER COMPENSATION
 XCCP out cp cap_cmim w=16e-6 l=16e-6                              ; 0.38 pF, 58 deg at 220 ohm on the extracted core at fast_hot
@@ -35,9 +36,9 @@ XCCN out cn cap_cmim w=16e-6 l=16e-6
 XRZN cn gn vss rppd w=1e-6 l=12e-6 b=0
 
 * FEEDBACK DIVIDER
-XRF1 out fb vss rppd w=2e-6 l=60e-6 b=0                           ; 8 kohm, gain of 2
-XRF2 fb vss vss rppd w=2e-6 l=60e-6 b=0
-XCFF out fb cap_cmim w=11e-6 l=11e-6                             ; cancels the OTA input pole
+XRF1 out fb vss rppd w=3e-6 l=90e-6 b=0                           ; 8 kohm, gain of 2, 3 um wide for matching
+XRF2 fb vss vss rppd w=3e-6 l=90e-6 b=0
+XCFF out fb cap_cmim w=16e-6 l=16e-6                              ; 0.38 pF, cancels the OTA input pole
 
 * DISABLE
 XMENB enb en vss vss sg13_hv_nmos w=1u l=0.45u ng=1

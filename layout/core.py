@@ -4,7 +4,7 @@ import sys
 import gdstk
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from draw import Canvas, Cmim, Group, Mos, OwnWell, Plan, PowerArray, Row, Rppd, Spacer, snap  # noqa: E402
+from draw import Canvas, Cmim, Group, Mos, OwnWell, Plan, PowerArray, Row, Rppd, Spacer, Tap, snap  # noqa: E402
 
 OUT = os.path.join("build", "layout")
 
@@ -229,24 +229,24 @@ XMPO   p out   gp     vdd  vdd  1200 0.45 200
 XMNO   n out   gn     vss  vss  600  0.45 200
 XMRP   p dp    gp     vdd  vdd  6    0.45 1
 XMRN   n dn    gn     vss  vss  3    0.45 1
-XMFP   p gn    vbp    gp   vdd  20   0.45 2
-XMFN   n gp    vbn    gn   vss  8    0.45 1
-XMREF  p ibias ibias  vdd  vdd  10   0.9  2
-XMPS   p vbn   ibias  vdd  vdd  10   0.9  2
-XMSA   n nmid  nmid   vss  vss  4.8  0.45 1
+XMFP   p gn    vbp    gp   vdd  40   0.45 4
+XMFN   n gp    vbn    gn   vss  16   0.45 2
+XMREF  p ibias ibias  vdd  vdd  20   1.8  4
+XMPS   p vbn   ibias  vdd  vdd  20   1.8  4
+XMSA   n nmid  nmid   vss  vss  6.6  0.45 1
 XMSB   n vbn   vbn    nmid vss  8    0.45 1
-XMNS1  n nref  nref   vss  vss  2    0.9  1
-XMPS2  p nref  ibias  vdd  vdd  10   0.9  2
-XMNS2  n vbp   nref   vss  vss  2    0.9  1
-XMSC   p pmid  pmid   vdd  vdd  9.6  0.45 2
+XMNS1  n nref  nref   vss  vss  8    1.8  1
+XMPS2  p nref  ibias  vdd  vdd  20   1.8  4
+XMNS2  n vbp   nref   vss  vss  8    1.8  1
+XMSC   p pmid  pmid   vdd  vdd  13.2 0.45 2
 XMSD   p vbp   vbp    pmid vdd  20   0.45 2
 XCCP   c out   -      cp   -    16   16   1
 XRZP   r cp    vss    gp   vss  1    12   1
 XCCN   c out   -      cn   -    16   16   1
 XRZN   r cn    vss    gn   vss  1    12   1
-XRF1   r out   vss    fb   vss  2    60   1
-XRF2   r fb    vss    vss  vss  2    60   1
-XCFF   c out   -      fb   -    11   11   1
+XRF1   r out   vss    fb   vss  3    90   1
+XRF2   r fb    vss    vss  vss  3    90   1
+XCFF   c out   -      fb   -    16   16   1
 XMENB  n enb   en     vss  vss  1    0.45 1
 XMENB2 p enb   en     vdd  vdd  2    0.45 1
 XMOFFP p gp    en     vdd  vdd  10   0.45 1
@@ -343,7 +343,7 @@ def output_stage():
             Row([resistor(t, "XRZP"), resistor(t, "XRZN")] + ladder(t, ["XRF1", "XRF2"], 4)),
         ]),
         Group("p", "vdd", [
-            Row([strip(t, ["XMPS", "XMPS", "XMREF", "XMREF", "XMPS2", "XMPS2"]), single(t, "XMOFFP"),
+            Row([strip(t, ["XMPS", "XMPS", "XMREF", "XMREF", "XMPS2", "XMPS2"] * 2), single(t, "XMOFFP"),
                  single(t, "XMENB2")]),
             Row([single(t, "XMFP"), single(t, "XMSC"), single(t, "XMSD")]),
         ]),
@@ -406,26 +406,26 @@ class Built:
 OTA = devices("""
 XMREF  p ibias  ibias  vdd    vdd  10   0.9  2
 XMTAIL p tail   ibias  vdd    vdd  330  0.9  33
-XMPB1  p nbias  ibias  vdd    vdd  10   0.9  2
+XMPB1  p nbias  ibias  vdd    vdd  20   0.9  4
 XMPB2  p ncasc  ibias  vdd    vdd  10   0.9  2
 XMPB3  p nstack ibias  vdd    vdd  10   0.9  2
-XMNB1  n nbias  nbias  vss    vss  4    0.9  1
-XMNB2  n ncasc  ncasc  vss    vss  0.8  0.45 1
-XMNB3  n pcasc  nbias  vss    vss  4    0.9  1
+XMNB1  n nbias  nbias  vss    vss  16   1.8  2
+XMNB2  n ncasc  ncasc  vss    vss  0.8  0.7  1
+XMNB3  n pcasc  nbias  vss    vss  8    1.8  1
 XMPB4  p pcasc  pcasc  vdd    vdd  3    0.45 1
-XMNB4  n pstack nbias  vss    vss  4    0.9  1
-XM1    p fold1  inn    tail   vdd  160  0.45 16
-XM2    p fold2  inp    tail   vdd  160  0.45 16
-XMN1   n fold1  nbias  vss    vss  86   0.9  8
-XMN2   n fold2  nbias  vss    vss  86   0.9  8
+XMNB4  n pstack nbias  vss    vss  8    1.8  1
+XM1    p fold1  inn    tail   vdd  320  0.9  32
+XM2    p fold2  inp    tail   vdd  320  0.9  32
+XMN1   n fold1  nbias  vss    vss  172  1.8  16
+XMN2   n fold2  nbias  vss    vss  172  1.8  16
 XMNC1  n left_n ncasc  fold1  vss  60   0.45 6
 XMNC2  n gn     ncasc  fold2  vss  60   0.45 6
-XMP1   p top1   left_p vdd    vdd  40   0.9  4
-XMP2   p top2   left_p vdd    vdd  40   0.9  4
+XMP1   p top1   left_p vdd    vdd  64   0.9  8
+XMP2   p top2   left_p vdd    vdd  64   0.9  8
 XMPC1  p left_p pcasc  top1   vdd  120  0.45 12
 XMPC2  p gp     pcasc  top2   vdd  120  0.45 12
-XMFPL  p left_n pstack left_p vdd  20   0.45 2
-XMFNL  n left_p nstack left_n vss  8    0.45 1
+XMFPL  p left_n pstack left_p vdd  40   0.45 4
+XMFNL  n left_p nstack left_n vss  16   0.45 2
 XMSA   n nmid   nmid   vss    vss  4.8  0.45 1
 XMSB   n nstack nstack nmid   vss  8    0.45 1
 XMSC   p pmid   pmid   vdd    vdd  19.2 0.45 2
@@ -447,20 +447,27 @@ def interleave(table, a, b, rows=1, row=0):
     return [name for name in letters for _ in range(2)]
 
 
+def split_row(table, order):
+    """A strip cut in two with an n-well tie between the halves, to keep the middle
+    of a long PMOS row within the latch-up distance of a tie."""
+    half = len(order) // 2
+    return Row([strip(table, order[:half]), Tap("p", "vdd", 4.0), strip(table, order[half:])])
+
+
 def ota():
     t = OTA
     groups = [
         Group("n", "vss", [
-            Row([strip(t, ["XMNB3", "XMNB1"]), single(t, "XMNB4"), single(t, "XMNB2"),
+            Row([strip(t, ["XMNB3", "XMNB1", "XMNB1", "XMNB4"]), single(t, "XMNB2"),
                  single(t, "XMSA"), single(t, "XMSB"), single(t, "XMFNL")]),
             Row([single(t, "XMNC1"), single(t, "XMNC2")]),
             Row([strip(t, interleave(t, "XMN1", "XMN2"))]),
         ]),
         Group("p", "vdd", [
-            Row([strip(t, interleave(t, "XM1", "XM2", rows=2, row=0))]),
-            Row([strip(t, interleave(t, "XM1", "XM2", rows=2, row=1))]),
+            split_row(t, interleave(t, "XM1", "XM2", rows=2, row=0)),
+            split_row(t, interleave(t, "XM1", "XM2", rows=2, row=1)),
             Row([single(t, "XMTAIL")]),
-            Row([strip(t, ["XMPB1", "XMPB1", "XMREF", "XMREF", "XMPB2", "XMPB2", "XMPB3", "XMPB3"]),
+            Row([strip(t, ["XMPB1", "XMPB1", "XMREF", "XMREF", "XMPB1", "XMPB1", "XMPB2", "XMPB2", "XMPB3", "XMPB3"]),
                  single(t, "XMPB4"), single(t, "XMEN1")]),
             Row([strip(t, interleave(t, "XMP1", "XMP2")), single(t, "XMFPL"),
                  single(t, "XMSC"), single(t, "XMSD")]),

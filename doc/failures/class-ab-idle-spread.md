@@ -21,4 +21,46 @@ Each folded branch of the OTA carries its sink current less half the tail, 375 u
 
 ## Fix
 
-Not made yet, because ota and output_stage are being resized for bandwidth. The stack current wants 125/165 of its value (about 15 uA) for 2.5 mA at typ. The spread wants a sink reference of several times the area at the same current density, or a branch current that is a larger share of the sink current.
+We made the folded branch a larger share of the sink current and made the matched devices larger, in ota and output_stage together:
+
+- The folding sinks are 172/1.8 um and carry 415 uA, so each branch carries 92 uA in place of 47 uA. One percent on a sink now moves the branch by 4.5%.
+- The sink reference XMNB1 is 16/1.8 um at 40 uA from a 20 um XMPB1, eight times its old area. XMNB3 and XMNB4 are 8/1.8 um, so the whole mirror shares L = 1.8 um.
+- XMNB2 is at L = 0.7 um, which lifts the fold nodes from 0.25 to 0.35 V and takes the sinks out of triode.
+- The summing mirror XMP1, XMP2 grew from 40 to 64 um for the larger branch current.
+- The floating pairs XMFP, XMFN and their copies XMFPL, XMFNL in the left branch doubled (40 um PMOS, 16 um NMOS), so they run near the current density of the stacks at twice the current.
+- The stacks keep 20 uA, so that the linear_dc bench's idle reading (four branches at the reference current) still holds. Their copies of the output devices went from 1/125 to 1/91 (XMSA 6.6 um, XMSC 13.2 um) to bring the idle current to 2.48 mA.
+- The stack feeds XMREF, XMPS, XMPS2 are 20/1.8 um and XMNS1, XMNS2 8/1.8 um. At 2/0.9 um each of the NMOS moved the idle current by 1.6% per sigma.
+
+The class_ab_idle row is met on the schematic and on the extracted core, 20 samples at typ:
+
+| Netlist | Idle current (mA) | Sigma (mA) | Without mismatch (mA) | Run |
+|---|---|---|---|---|
+| schematic | 2.296 to 2.631 | 0.111 | 2.478 | `signoff sim signoff/hilotrack.toml linear_dc --corner typ --schematic -j 1 --out build/w4` |
+| extracted | 2.210 to 2.709 | 0.138 | 2.477 | `signoff sim signoff/hilotrack.toml linear_dc --corner typ -j 1 --out build/xw` |
+
+The extracted lowest sample is only 10 uA above the 2.2 mA limit, so the row holds with almost no margin on the drawn core.
+
+The steps, from the same schematic command with output folders build/w1 to build/w4:
+
+| Run | Change | Idle current (mA) | Sigma (mA) |
+|---|---|---|---|
+| w1 | sinks and branch as above, floating pairs doubled, stack copies 1/80 | 2.235 to 2.746 | 0.140 |
+| w2 | XMNB2 at L = 0.7 um, stack copies 1/91 | 2.204 to 2.697 | 0.136 |
+| w3 | 40 uA sink reference | 2.227 to 2.714 | 0.133 |
+| w4 | stack feeds at L = 1.8 um | 2.296 to 2.631 | 0.111 |
+
+Without mismatch the idle current spans 1.94 mA (slow_hot) to 3.52 mA (fast_cold) over the five corners, the same on both netlists (`signoff sim signoff/hilotrack.toml linear_dc --corner typ,slow_cold,slow_hot,fast_cold,fast_hot --samples 0`). The quiescent current at typ is 4.96 mA on the schematic against 16 mA (`signoff sim signoff/hilotrack.toml quiescent --corner typ --schematic -j 1`).
+
+The largest terms that remain, each device moved by its own one-sigma threshold shift or by 3 nm of length, schematic at typ:
+
+| Device | Term | Sigma of the idle current (mA) |
+|---|---|---|
+| ota XMNB1 (16/1.8 um) | threshold | 0.060 |
+| output_stage XMSA (6.6/0.45 um) | threshold | 0.058 |
+| output_stage XMSB (8/0.45 um) | threshold | 0.045 |
+| ota XMPB1 (20/0.9 um) | threshold | 0.043 |
+| output_stage XMFN, XMNO | length | 0.039, 0.038 |
+| output_stage XMSB, XMFN | length, threshold | 0.034, 0.034 |
+| ota XM1, XM2 | length | 0.033 each |
+
+They add to 0.16 mA. The stack devices and the floating NMOS are at L = 0.45 um, where the 3 nm length term is the same for any width. Lengthening XMSB and XMFN together, and a larger XMNB1, are the next steps if the row must hold with margin.

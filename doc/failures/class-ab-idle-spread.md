@@ -27,7 +27,7 @@ We made the folded branch a larger share of the sink current and made the matche
 - The sink reference XMNB1 is 16/1.8 um at 40 uA from a 20 um XMPB1, eight times its old area. XMNB3 and XMNB4 are 8/1.8 um, so the whole mirror shares L = 1.8 um.
 - XMNB2 is at L = 0.7 um, which lifts the fold nodes from 0.25 to 0.35 V and takes the sinks out of triode.
 - The summing mirror XMP1, XMP2 grew from 40 to 64 um for the larger branch current.
-- The floating pairs XMFP, XMFN and their copies XMFPL, XMFNL in the left branch doubled (40 um PMOS, 16 um NMOS), so they run near the current density of the stacks at twice the current.
+- The floating pairs XMFP, XMFN and their copies XMFPL, XMFNL in the left branch doubled (40 um PMOS, 16 um NMOS), so that their gate-source voltages stay close to those of the stack copies at the larger branch current.
 - The stacks keep 20 uA, so that the linear_dc bench's idle reading (four branches at the reference current) still holds. Their copies of the output devices went from 1/125 to 1/91 (XMSA 6.6 um, XMSC 13.2 um) to bring the idle current to 2.48 mA.
 - The stack feeds XMREF, XMPS, XMPS2 are 20/1.8 um and XMNS1, XMNS2 8/1.8 um. At 2/0.9 um each of the NMOS moved the idle current by 1.6% per sigma.
 
@@ -48,8 +48,9 @@ The steps, from the same schematic command with output folders build/w1 to build
 | w2 | XMNB2 at L = 0.7 um, stack copies 1/91 | 2.204 to 2.697 | 0.136 |
 | w3 | 40 uA sink reference | 2.227 to 2.714 | 0.133 |
 | w4 | stack feeds at L = 1.8 um | 2.296 to 2.631 | 0.111 |
+| w5 | not kept, see below | 2.264 to 2.575 | 0.097 |
 
-Without mismatch the idle current spans 1.94 mA (slow_hot) to 3.52 mA (fast_cold) over the five corners, the same on both netlists (`signoff sim signoff/hilotrack.toml linear_dc --corner typ,slow_cold,slow_hot,fast_cold,fast_hot --samples 0`). The quiescent current at typ is 4.96 mA on the schematic against 16 mA (`signoff sim signoff/hilotrack.toml quiescent --corner typ --schematic -j 1`).
+Without mismatch the idle current spans 1.94 mA (slow_hot) to 3.52 mA (fast_cold) over the five corners, the same on both netlists (`signoff sim signoff/hilotrack.toml linear_dc --corner typ,slow_cold,slow_hot,fast_cold,fast_hot --samples 0`). The quiescent current at typ is 4.96 mA on the schematic against 16 mA (`signoff sim signoff/hilotrack.toml quiescent --corner typ --schematic -j 1`). On the extracted core the same run without `--schematic` stops at 5.03 us with "timestep too small" (bench-timestep-collapse.md). The drawn core from before this change stops the same way at 5.04 us, so the row has no extracted figure either way.
 
 The largest terms that remain, each device moved by its own one-sigma threshold shift or by 3 nm of length, schematic at typ:
 
@@ -63,4 +64,12 @@ The largest terms that remain, each device moved by its own one-sigma threshold 
 | output_stage XMSB, XMFN | length, threshold | 0.034, 0.034 |
 | ota XM1, XM2 | length | 0.033 each |
 
-They add to 0.16 mA. The stack devices and the floating NMOS are at L = 0.45 um, where the 3 nm length term is the same for any width. Lengthening XMSB and XMFN together, and a larger XMNB1, are the next steps if the row must hold with margin.
+They add to 0.16 mA. The 20 samples scatter about that figure, with a sigma of 0.111 mA on the schematic and 0.138 mA on the extracted core from the same seeds. At 0.13 to 0.16 mA the row's window is only 1.7 to 2.1 sigma on either side of 2.48 mA, so 20 samples all inside it is about an even chance or less. The row needs a sigma under about 0.09 mA to hold with margin.
+
+A fifth step (build/w5) was tried and not kept:
+
+- XMFN and its copy XMFNL at 32/0.9 um, and the stack copies XMSB in both cells at 16/0.9 um, because at L = 0.45 um their 3 nm length terms alone add to 0.05 mA.
+- The sink reference at 80 uA (XMNB1 32/1.8 um, XMPB1 40 um, XMNB3 and XMNB4 unchanged).
+- Stack copies of 1/100 (XMSA 6 um, XMSC 12 um), for 2.46 mA without mismatch.
+
+It brought the sum of the terms from 0.16 to 0.13 mA and the corner spread without mismatch to 2.01 (slow_hot) to 3.25 mA (fast_cold), and kept the loop rows (62.7 degrees and 17.5 MHz the worst on the extracted core). The samples on the extracted core, however, read 2.229 to 2.767 mA (sigma 0.163, `signoff sim signoff/hilotrack.toml linear_dc --corner typ -j 1 --out build/xw5`), one sample above the row. The quiescent run on the schematic stopped at 4.87 us with "timestep too small" (`signoff sim signoff/hilotrack.toml quiescent --corner typ --schematic -j 1 --out build/q5`), so that row could not be measured. We kept the w4 sizes, which pass both rows on both netlists. With no single device above 0.06 mA in the w5 sum, the next steps are the OTA's reference mirror (XMREF, XMTAIL, XMPB1) at L = 1.8 um and the w5 changes together.

@@ -37,7 +37,7 @@ The output_offset row is met on the schematic and on the extracted core. Mean an
 
 The margin is about 1.1 mV on either side. Without mismatch the offset is under 0.12 mV at all five corners on both netlists (`signoff sim signoff/hilotrack.toml linear_dc --corner typ,slow_cold,slow_hot,fast_cold,fast_hot --samples 0`, with and without `--schematic`).
 
-We reached this design in four runs of the same schematic command (output folders build/w1 to build/w4). Each step kept the changes before it.
+We reached this design in four runs of the same schematic command (output folders build/w1 to build/w4). Each step kept the changes before it. A fifth run (build/w5) tried further class-AB changes, which were not kept.
 
 | Run | Change | Offset (mV) | Sigma (mV) |
 |---|---|---|---|
@@ -45,6 +45,7 @@ We reached this design in four runs of the same schematic command (output folder
 | w2 | XMNB2 at L = 0.7 um, stack copies 1/91 | -9.91 to 8.30 | 3.03 |
 | w3 | 40 uA sink reference, divider at 3/90 um | -8.94 to 7.83 | 2.80 |
 | w4 | stack feeds in output_stage at L = 1.8 um | -8.94 to 7.83 | 2.80 |
+| w5 | class-AB step not kept (class-ab-idle-spread.md) | -8.91 to 7.85 | 2.79 |
 
 The terms that remain, each device moved by its own one-sigma threshold shift (7 mV or 4.5 mV over the square root of its area in um2) and by 3 nm of length, schematic at typ:
 

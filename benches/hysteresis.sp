@@ -33,12 +33,13 @@ Cl out 0 20p
 Vramp out ramp 0
 Iramp ramp 0 pwl(0 0 1u 0 2u -10m 4u -10m 14u 10m 24u -10m)
 
-* A tighter truncation limit, because runs at the default stopped with "timestep too small"
-* at slow comparator decisions.
-.option trtol=3
+* A tighter truncation limit, first-order integration and a 5 ns step ceiling, because runs
+* stopped with "timestep too small" at slow comparator decisions. A Newton iterate far from
+* the solution can leave a NaN from the kit's PSP model (doc/failures/bench-timestep-collapse.md).
+.option trtol=3 maxord=1
 
 .control
-tran 2n 24u uic
+tran 2n 24u 0 5n uic
 let half = v(vdd)[length(v(vdd))-1]/2
 meas tran iup find i(Vramp) when v(cmp)=$&half rise=1
 meas tran idown find i(Vramp) when v(cmp)=$&half fall=1

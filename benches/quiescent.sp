@@ -25,12 +25,13 @@ Lbuck lx lmid 56u
 Rbuck lmid out 17.6
 Cl out 0 20p
 
-* A tighter truncation limit, because runs at the default stopped with "timestep too small"
-* at slow comparator decisions.
+* A tighter truncation limit and a 1 ns step ceiling, because runs stopped with "timestep too
+* small" at slow comparator decisions and at the driver's edges. A Newton iterate far from the
+* solution can leave a NaN from the kit's PSP model (doc/failures/bench-timestep-collapse.md).
 .option trtol=3
 
 .control
-tran 1n 12u 0 2n uic
+tran 1n 12u 0 1n uic
 meas tran idd avg i(vdd) from=6u to=12u
 meas tran vout avg v(out) from=6u to=12u
 let idd_ma = -idd*1000

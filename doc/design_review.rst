@@ -112,6 +112,19 @@ transistor runs.
      - serious
      - Loads at L = 3.6 um and an input pair four times wider. Sigma fell to 2.9%.
      - hysteresis_band row at slow_cold, 20 samples.
+   * - R4
+     - With the input pair at 160/0.45 um the linear stage's offset spread to -20 to
+       19 mV (mean and 3 sigma, 20 samples at typ) against the 10 mV budget, and the
+       class-AB idle current to 2.40 to 4.12 mA against 2.2 to 2.75 mA. The kit's 3 nm
+       length mismatch does not shrink with area, so at L = 0.45 um it dominated.
+     - serious
+     - Input pair at 320/0.9 um, folding sinks and their mirror at L = 1.8 um with four
+       times the area, folded branches at 92 uA in place of 47 uA, stack copies at 1/91
+       (doc/failures/linear-stage-offset-mismatch.md, class-ab-idle-spread.md).
+     - rows output_offset and class_ab_idle, 20 samples at typ on the extracted core:
+       -7.5 to 8.9 mV and 2.21 to 2.71 mA. The idle row holds with 10 uA to spare, which
+       the note records.
+@@CROSSED@@
    * - G1
      - The tracking deck on a 250 kHz envelope stopped at typ with "timestep too small"
        at 3.47 us. The cause is a NaN from the flicker-noise term of the kit's PSP103,
@@ -123,8 +136,12 @@ transistor runs.
        iterates stay near the solution: a 1 ns ceiling for the test waveform and 0.5 ns
        for the 250 kHz case. The comparator's cross-coupled load is now 0.8 of its
        diodes, so its trip point no longer rests on load matching.
+       After the forced-pulse change the quiescent run and one hysteresis sample stopped
+       too, so the quiescent deck has a 1 ns ceiling and the hysteresis deck first-order
+       gear with a 5 ns ceiling.
      - row slow_envelope_fsw: tracking on the 250 kHz envelope at typ in CI, which must
-       complete and switch within 0.5 to 2 MHz.
+       complete and switch within 0.5 to 2 MHz. The quiescent_current and hysteresis_band
+       rows, whose runs must complete.
    * - G2
      - One tracking run takes 468 to 648 s of analysis time with eight runs sharing the
        cores. The time goes into PSP evaluation (81% of it is matrix load) and into

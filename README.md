@@ -54,11 +54,11 @@ Magic extracts one transistor per finger (822 in the four cells, against 94 in t
 
 | Block | File | Contents |
 |---|---|---|
-| ota | circuits/ota.spice | PMOS-input folded cascode, 650 uA tail, floating class-AB copy in the summing branch |
-| output_stage | circuits/output_stage.spice | 1.2 mm PMOS and 0.6 mm NMOS output devices in 200 fingers each, with one finger of each (the replicas) brought out as dp and dn, translinear class-AB control, 0.38 pF Miller capacitors, 8k/8k divider with a feed-forward capacitor |
+| ota | circuits/ota.spice | PMOS-input folded cascode, 650 uA tail into a 320/0.9 um pair, 92 uA folded branches, floating class-AB copy in the summing branch |
+| output_stage | circuits/output_stage.spice | 1.2 mm PMOS and 0.6 mm NMOS output devices in 200 fingers each, with one finger of each (the replicas) brought out as dp and dn, translinear class-AB control for 2.5 mA idle, 0.38 pF Miller capacitors, 8k/8k divider with a 0.38 pF feed-forward capacitor |
 | replica_sense | circuits/replica_sense.spice | replica drains held at out by matched diode-cascode pairs, 1 kohm to vss on each side |
 | comparator | circuits/comparator.spice | PMOS pair with a cross-coupled load at 0.8 of its diodes, I_h = (6 + code) x 2.8 uA steered into sense or sref by cmp |
-| switch_driver | circuits/switch_driver.spice | hold timer (t_hold 820 ns at typ) with restart on every output edge, forced pulse, dead-time interlock, tapered chains, 8.4 mm PMOS and 2.0 mm NMOS switches, first-cut power-down sequence |
+| switch_driver | circuits/switch_driver.spice | hold timer (t_hold 820 ns at typ) with restart on every output edge, forced pulse timed by an rppd and cap_cmim ramp against vdd/2, dead-time interlock, tapered chains, 8.4 mm PMOS and 2.0 mm NMOS switches, first-cut power-down sequence |
 | bias | circuits/bias.spice | beta multiplier plus V_GS/R leg, start-up, ready after the currents settle, five 20 uA sinks |
 | linear_stage, hilotrack | circuits/linear_stage.spice, circuits/hilotrack.spice | wiring levels |
 

@@ -26,4 +26,24 @@ Neither the model nor the simulator is the project's to change. The cross-couple
 - The tracking deck keeps a step ceiling of 1 ns, which the 500 kHz runs at all five corners have passed. Its ceiling is the parameter tmax. The 250 kHz case runs with 0.5 ns, with which it completes at typ (39,685 time points, 681 s of analysis on the schematic, against a stop at 11.6 us with 1 ns after the comparator change). It is kept as the row slow_envelope_fsw.
 - Larger steps are not used to save time. The 500 kHz run with a 10 ns ceiling stopped at 2.28 us, and reltol = 1e-3 with a 1 ns ceiling stopped at 1.41 and 3.21 us.
 
-A run can still stop this way, since a smaller step only makes a stray iterate less likely. A stop is a failed run, never a figure, and its log names the time.
+## Stops after the forced-pulse change
+
+With the new forced-pulse circuit in the driver, a clean-clone CI run stopped twice, both on the extracted core: the quiescent run at typ at 5.04 us (2 ns ceiling), and hysteresis sample 10 of 20 at slow_cold at 12.29 us (no ceiling). The decks from that run, repeated alone, stop at the same instants, so the stop belongs to the step sequence and not to the machine.
+
+A different ceiling only moves the stop. The hysteresis decks of that run at slow_cold:
+
+| Settings | Sample 10 | Sample 11 | Run time of a sample |
+|---|---|---|---|
+| no ceiling (24 us / 50) | stops at 12.29 us | completes | 110 to 135 s |
+| 2 ns | stops at 12.29 us | completes | not taken |
+| 5 ns | completes | stops at 11.70 us | about 40 s |
+| 5 ns, maxord = 1 | completes | completes | about 108 s |
+| no ceiling, maxord = 1 | completes | completes | about 155 s |
+
+The quiescent deck at typ stopped at 5.04 us with a 2 ns ceiling, at 3.10 us with 3 ns and at 2.72 us with 5 ns. It completed with 1.5 ns (700 s) and 1 ns (670 s), all with second-order gear. With maxord = 1 and a 2 ns ceiling it had not finished after 30 minutes.
+
+We tried repeating a stopped run at a smaller ceiling inside the deck, and measuring only a run that reaches its end. signoff treats a run whose log holds "timestep too small" as a run without a value, even when a later run in the same deck completes, so the repeat cannot stand in for settings that complete.
+
+So the hysteresis deck now runs first-order gear (maxord = 1) with a 5 ns ceiling, which passed all 20 samples at slow_cold on the resized linear stage (about 137 s each with other runs sharing the machine). The quiescent deck runs with a 1 ns ceiling, which gave 5.04 mA at typ on the extracted core (978 s with other runs sharing the machine). Backward Euler damps the step-to-step change, so a rejected step is followed by an iterate closer to the last accepted point.
+
+A run can still stop this way, since these settings only make a stray iterate less likely. A stop is a failed run, never a figure, and its log names the time.

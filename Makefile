@@ -64,13 +64,15 @@ hysteresis-corners:
 #   closed_loop, loop_gain  hot, where gm and bandwidth are lowest
 #   hysteresis              cold with bcs and hot with wcs, because the band follows I_h, which
 #                           bcs raises and wcs lowers, and it is higher cold than hot at every corner
-#   hold                    cold with bcs (shortest dead time and pulse), hot with wcs (longest)
+#   hold                    cold and hot with bcs (shortest dead time cold, shortest forced
+#                           pulse hot), hot with wcs (longest)
 #   startup                 cold, where thresholds are highest and leakage least
 CROSSED_CONFIG := runs/crossed_corners.toml
 CROSSINGS := slow_cold_high_supply fast_hot_low_supply fast_cold_low_supply typ_passives_wcs typ_passives_bcs
 CROSSED_RUNS := \
   $(foreach c,$(CROSSINGS) slow_passives_bcs_hot fast_passives_wcs_hot,closed_loop.$(c) loop_gain.$(c)) \
   $(foreach c,$(CROSSINGS) slow_passives_bcs_cold fast_passives_wcs_hot,hysteresis.$(c) hold.$(c)) \
+  hold.slow_passives_bcs_hot \
   $(foreach c,$(CROSSINGS) slow_passives_bcs_cold fast_passives_wcs_cold,startup.$(c))
 
 crossed-corners: extracted

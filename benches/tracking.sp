@@ -1,5 +1,5 @@
 tracking of a sine envelope into 22 ohm, the 500 kHz test waveform unless fenv is set
-.param rload=22 fenv=500k tmax=1n
+.param rload=22 fenv=500k tmax=0.7n
 .csparam tmax={tmax}
 
 * SUPPLY

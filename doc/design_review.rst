@@ -124,7 +124,23 @@ transistor runs.
      - rows output_offset and class_ab_idle, 20 samples at typ on the extracted core:
        -7.5 to 8.9 mV and 2.21 to 2.71 mA. The idle row holds with 10 uA to spare, which
        the note records.
-@@CROSSED@@
+   * - R5
+     - The locked corners pair slow MOS with wcs passives, fast MOS with bcs, the high
+       supply with the cold end and the low supply with the hot end. In the first run of
+       the crossings, on the schematic, the forced pulse was 60.4 ns and the 1-dB
+       bandwidth 10.6 MHz, both at ff, 3.6 V, 85 C with wcs passives.
+     - serious
+     - The forced pulse is an rppd and cap_cmim ramp against vdd/2, so the supply drops
+       out (doc/failures/driver-forced-pulse-supply.md). The linear stage was resized
+       for bandwidth (G5) and for offset and idle current (R4). Two rows of
+       the project's own hold the pulse at the high supply with wcs and at the low
+       supply with bcs.
+     - ``make crossed-corners`` on the extracted core, 36 runs at seven crossings
+       (runs/crossed_corners.txt): bandwidth 17.5 MHz and phase margin 62.4 deg at
+       worst, band 9.89 to 13.99 mA against 8.4 to 14.0 mA, dead time 3.45 to 4.99 ns,
+       start-up 0.12 us at most. The forced pulse reads 40.3 to 59.0 ns except at ss,
+       3.0 V, 85 C with bcs passives, where it is 39.78 ns. That miss is listed in
+       signoff/pending as forced_pulse_crossed.
    * - G1
      - The tracking deck on a 250 kHz envelope stopped at typ with "timestep too small"
        at 3.47 us. The cause is a NaN from the flicker-noise term of the kit's PSP103,
@@ -133,12 +149,13 @@ transistor runs.
        never clears (doc/failures/bench-timestep-collapse.md).
      - serious
      - The model and the simulator are not ours to change. Steps stay small so that
-       iterates stay near the solution: a 1 ns ceiling for the test waveform and 0.5 ns
+       iterates stay near the solution: a 0.7 ns ceiling for the test waveform and 0.5 ns
        for the 250 kHz case. The comparator's cross-coupled load is now 0.8 of its
        diodes, so its trip point no longer rests on load matching.
        After the forced-pulse change the quiescent run and one hysteresis sample stopped
-       too, so the quiescent deck has a 1 ns ceiling and the hysteresis deck first-order
-       gear with a 5 ns ceiling.
+       too, and after the linear-stage resize the tracking run at fast_cold, so the
+       quiescent deck has a 1 ns ceiling, the tracking deck 0.7 ns and the hysteresis deck
+       first-order gear with a 5 ns ceiling.
      - row slow_envelope_fsw: tracking on the 250 kHz envelope at typ in CI, which must
        complete and switch within 0.5 to 2 MHz. The quiescent_current and hysteresis_band
        rows, whose runs must complete.

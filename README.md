@@ -91,7 +91,7 @@ The picture is made by layout/picture.py from `make layout`.
 | linear_dc | benches/linear_dc.sp | offset_mv, idle_ma, offsets at both ends of the input range |
 | dead_time | benches/dead_time.sp | dead_time_ns at one cmp edge each way, short enough for mismatch samples |
 
-The ripple is taken as the largest deviation of out - 2 env from its fit by the DC term and the first three envelope harmonics, over 8 to 12 us. The transient benches of the whole circuit start from zero with the supply ramping, so no DC operating point of the driver's latches is solved. The tracking deck keeps a 1 ns step ceiling, and 0.5 ns for the 250 kHz case, because larger Newton steps can carry a NaN out of the kit's PSP model (doc/failures/bench-timestep-collapse.md).
+The ripple is taken as the largest deviation of out - 2 env from its fit by the DC term and the first three envelope harmonics, over 8 to 12 us. The transient benches of the whole circuit start from zero with the supply ramping, so no DC operating point of the driver's latches is solved. Steps are held short, because a Newton iterate far from the solution can carry a NaN out of the kit's PSP model and stop the run (doc/failures/bench-timestep-collapse.md). The tracking deck has a 0.7 ns step ceiling and 0.5 ns for the 250 kHz case, the quiescent deck 1 ns, and the hysteresis deck 5 ns with first-order integration.
 
 ## Documents
 

@@ -23,7 +23,7 @@ Neither the model nor the simulator is the project's to change. The cross-couple
 
 - abstol is 1 nA in every run, and every transient bench of the whole circuit starts from zero (uic) with the supply ramping, as before.
 - The quiescent and hysteresis benches keep trtol = 3.
-- The tracking deck keeps a step ceiling of 1 ns, which the 500 kHz runs at all five corners have passed. Its ceiling is the parameter tmax. The 250 kHz case runs with 0.5 ns, with which it completes at typ (39,685 time points, 681 s of analysis on the schematic, against a stop at 11.6 us with 1 ns after the comparator change). It is kept as the row slow_envelope_fsw.
+- The tracking deck kept a step ceiling of 1 ns, which the 500 kHz runs at all five corners passed until the linear stage was resized. Its ceiling is the parameter tmax. The 250 kHz case runs with 0.5 ns, with which it completes at typ (39,685 time points, 681 s of analysis on the schematic, against a stop at 11.6 us with 1 ns after the comparator change). It is kept as the row slow_envelope_fsw.
 - Larger steps are not used to save time. The 500 kHz run with a 10 ns ceiling stopped at 2.28 us, and reltol = 1e-3 with a 1 ns ceiling stopped at 1.41 and 3.21 us.
 
 ## Stops after the forced-pulse change
@@ -45,5 +45,7 @@ The quiescent deck at typ stopped at 5.04 us with a 2 ns ceiling, at 3.10 us wit
 We tried repeating a stopped run at a smaller ceiling inside the deck, and measuring only a run that reaches its end. signoff treats a run whose log holds "timestep too small" as a run without a value, even when a later run in the same deck completes, so the repeat cannot stand in for settings that complete.
 
 So the hysteresis deck now runs first-order gear (maxord = 1) with a 5 ns ceiling, which passed all 20 samples at slow_cold on the resized linear stage (about 137 s each with other runs sharing the machine). The quiescent deck runs with a 1 ns ceiling, which gave 5.04 mA at typ on the extracted core (978 s with other runs sharing the machine). Backward Euler damps the step-to-step change, so a rejected step is followed by an iterate closer to the last accepted point.
+
+After the linear stage was resized for offset and idle current, the tracking run at fast_cold stopped at 3.81 us with the 1 ns ceiling. The same deck completed with 0.8 ns (1002 s), 0.7 ns (976 s), 0.5 ns (1102 s), and with trtol = 3 at 1 ns (1049 s), all with other runs sharing the machine. The figures of the four runs agree within 0.01%. The tracking deck now has a 0.7 ns ceiling. With it the other four corners completed in 755 to 797 s, no slower than with 1 ns.
 
 A run can still stop this way, since these settings only make a stray iterate less likely. A stop is a failed run, never a figure, and its log names the time.

@@ -167,12 +167,12 @@ transistor runs.
      - Tried: a 10 ns ceiling (25% fewer points, but the run stopped at 2.28 us, see
        G1), reltol = 1e-3 (stopped at 1.41 and 3.21 us, and no fewer points per
        microsecond), KLU (6% faster, stops as well). Kept: the merged extraction of G3,
-       so the drawn core has 193 transistors and not 822 (94 in the schematic).
+       so the drawn core has 189 transistors and not 895 (94 in the schematic).
      - ``make check`` prints every run's analysis time. Not met, listed in
        signoff/pending as tracking_cpu with the measured times. The README adds up the
        CI plan.
    * - G3
-     - Magic gives one device per finger: 822 transistors in the four core blocks in
+     - Magic gives one device per finger: 895 transistors in the four core blocks in
        place of 94, which would more than double every whole-circuit run.
      - serious
      - layout/merge.py merges identical fingers back into one device with m copies

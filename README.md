@@ -14,7 +14,55 @@ hilotrack is a hybrid envelope-tracking supply modulator for the power amplifier
 
 The core (ota, output_stage, replica_sense, comparator) is drawn by one gdstk script and every bench of the whole circuit simulates it from its extraction. switch_driver and bias stay schematic.
 
-@@RESULTS@@
+## Results
+
+Every figure in the first two tables comes from one `make check` run on a clean clone of commit 516ac22, 2026-12-20, on 8 cores. ota, output_stage, replica_sense and comparator are simulated from their extraction with the fingers of each array merged (build/merged), and switch_driver and bias from their schematics. The tracking figures use the test waveform 0.625 + 0.5 sin(2 pi 500 kHz t) V into 22 ohm with 20 pF, trim at mid-code 100. The run ended in SIGNOFF PASS for signoff/hilotrack_core.toml and SIGNOFF OPEN for signoff/hilotrack.toml, where model_agreement is the only failed row, because the model is not built yet.
+
+| Row | Limit | typ | slow_cold | slow_hot | fast_cold | fast_hot |
+|---|---|---|---|---|---|---|
+| Buck share of the load current (%) | at least 50 | 69.3 | 61.1 | 60.8 | 79.3 | 78.9 |
+| Tracking error, peak (mV) | at most 50 | 16.0 | 14.5 | 22.9 | 10.3 | 17.0 |
+| Efficiency (%) | at least 45 | 55.2 | 59.5 | 60.0 | 50.7 | 51.4 |
+| Average f_sw (MHz) | 0.5 to 2 | 1.0 | 1.0 | 1.0 | 1.5 | 1.5 |
+| 1-dB bandwidth, 22 ohm (MHz) | at least 10 | 27.8 | 26.6 | 16.7 | 47.0 | 29.6 |
+| 1-dB bandwidth on Magic's own extraction (MHz) | at least 10 | 27.7 | 26.6 | 16.7 | 46.9 | 29.5 |
+| Phase margin, 22 ohm (deg) | at least 50 | 101.4 | 111.5 | 99.5 | 105.0 | 94.6 |
+| Phase margin, 220 ohm (deg) | at least 50 | 77.2 | 84.8 | 78.6 | 80.4 | 65.5 |
+| Bias start-up, worst case (us) | at most 5 | 0.11 | 0.13 | 0.13 | 0.09 | 0.10 |
+| Output ripple at f_sw (mV, stretch) | at most 10 | 7.4 | 6.4 | 11.5 | 4.1 | 7.9 |
+| Dead time, shorter transition (ns) | 3 to 6 | 4.1 | 4.9 | 5.1 | 3.3 | 3.5 |
+| Forced pulse (ns) | 40 to 60 | 49.1 | 57.6 | 56.5 | 41.7 | 41.4 |
+| Driver delay, cmp to lx (ns) | at most 25 | 5.9 | 6.7 | 7.5 | 4.6 | 5.2 |
+| Hold-time restart error (%) | at most 2 | 0.009 | 0.008 | 0.010 | 0.009 | 0.009 |
+
+The last four rows are the project's own, from the driver budget. The others are the specification's. The ripple row is a stretch row and is missed at slow_hot.
+
+| Row | Limit | Figure |
+|---|---|---|
+| Hysteresis band within 25% of 11.2 mA, 20 mismatch samples at slow_cold | 19 of 20 | 20 of 20, band 10.61 to 11.51 mA |
+| Quiescent supply current, typ, no load, 0.625 V input | at most 16 mA | 5.04 mA |
+| Switching on a 250 kHz envelope, typ | 0.5 to 2 MHz | 1.0 MHz, error 8.9 mV, efficiency 55.3% |
+| Forced pulse at 3.6 V, slow_hot | 40 to 60 ns | 58.3 ns |
+| Forced pulse at 3.0 V, fast_cold | 40 to 60 ns | 40.9 ns |
+| Output offset, mean and 3 sigma of 20 samples at typ | within 10 mV | -7.5 to 8.9 mV |
+| Class-AB idle current, 20 samples at typ | 2.2 to 2.75 mA | 2.21 to 2.71 mA |
+| Dead time, 20 samples at fast_cold | 3 to 6 ns | 3.24 to 3.35 ns |
+| Model against transistors, average f_sw | at most 15% | not built |
+| Efficiency on an LTE envelope, model (stretch) | at least 50% | not built |
+
+The last six rows above the model are the project's own. The idle current holds its row with 10 uA to spare at the lowest sample (doc/failures/class-ab-idle-spread.md).
+
+The drawn core changes little against its schematic. Extracted figures are from the run above and schematic figures from `signoff sim signoff/hilotrack.toml BENCH --corner NAME --schematic` on the same circuits (commit a390477):
+
+| Figure | Schematic | Extracted |
+|---|---|---|
+| 1-dB bandwidth, slow_hot (MHz) | 15.5 | 16.7 |
+| Phase margin at 220 ohm, fast_hot (deg) | 79.3 | 65.5 |
+| Phase margin at 220 ohm, typ (deg) | 94.6 | 77.2 |
+| Output offset, mean and 3 sigma at typ (mV) | -8.9 to 7.8 | -7.5 to 8.9 |
+| Class-AB idle current, 20 samples at typ (mA) | 2.30 to 2.63 | 2.21 to 2.71 |
+
+The crossings of process, supply, temperature and passives that the locked corners leave out are run by `make crossed-corners` on the extracted core (runs/crossed_corners.txt, 36 runs at seven crossings). Every row holds there except the forced pulse at ss, 3.0 V, 85 C with bcs passives, 39.78 ns against 40 ns, which is listed in signoff/pending.
 
 ## Running
 
@@ -39,7 +87,22 @@ The flow also needs ngspice 45, Magic and netgen (which signoff runs), the IHP S
 | `make crossed-corners` | each block's shortest bench at seven crossings of process, supply, temperature and passives, outside CI | runs/crossed_corners.txt |
 | `make sizing` | gm/ID and inverter-chain delay tables from the kit | sizing/tables/ |
 
-@@CIPLAN@@
+## CI time
+
+`.ci/run` took 32 minutes of wall time on 8 cores in the run above. The core configuration takes about 2 minutes, and the whole-circuit spec check 29 minutes (1762 s), with the bias fault adding 70 s. signoff starts the runs in the order of the rows, so the quiescent run and the 250 kHz tracking run start only after the 20 hysteresis samples, at 914 and 990 s, and end the check at 1749 s. Analysis time of the runs, as `make check` prints it:
+
+| Runs | Count | Analysis time of one run (s) | Sum (s) |
+|---|---|---|---|
+| tracking, five corners and the 250 kHz case | 6 | 758 to 1059 | 5486 |
+| hysteresis, 20 samples | 20 | 113 to 175 | 2932 |
+| hold, seven cases | 7 | 96 to 165 | 906 |
+| quiescent | 1 | 726 | 726 |
+| dead_time, 20 samples | 20 | 21 to 33 | 536 |
+| linear_dc, 20 samples | 20 | 5 to 7 | 125 |
+| closed_loop, loop_gain and startup, both configurations | 25 | 1 to 16 | 109 |
+| total | | | 10,820 |
+
+The next work adds five tracking runs inside the model bench, the power-down runs and two faults. At the tracking times above that adds about 4,800 s of tracking, and we allow 1,000 s for the power-down runs and for the faults, which rerun short benches. The total comes to about 16,600 s, or 35 minutes on 8 cores even with no idle core, which does not fit in 30 minutes. The plan fits only with one tracking run under 300 s (the 5-minute budget of finding F8). The eleven tracking runs would then take about 3,300 s and the total about 9,600 s, near 20 minutes. The tracking run's time is therefore listed in signoff/pending as tracking_cpu, with what was tried in doc/design_review.rst (G2).
 
 ## Configurations
 
@@ -48,7 +111,7 @@ The flow also needs ngspice 45, Magic and netgen (which signoff runs), the IHP S
 | signoff/hilotrack.toml | models | every locked row of the whole circuit at the five corners, the project's own rows and the bias fault. ota, output_stage, replica_sense and comparator are simulated from build/merged |
 | signoff/hilotrack_core.toml | analog | DRC and LVS of the four drawn cells, the 1-dB bandwidth on Magic's own extraction at the five corners, and the layout fault |
 
-Magic extracts one transistor per finger (822 in the four cells, against 94 in the schematics). layout/merge.py writes identical fingers back as one device with m copies, which keeps every capacitor and leaves 193 transistors, and signoff accepts these netlists through its `extracted` key. The bandwidth row of the core configuration is judged on Magic's own netlists.
+Magic extracts one transistor per finger (895 in the four cells, against 94 in the schematics). layout/merge.py writes identical fingers back as one device with m copies, which keeps every capacitor and leaves 189 transistors, and signoff accepts these netlists through its `extracted` key. The bandwidth row of the core configuration is judged on Magic's own netlists.
 
 ## Blocks
 
@@ -69,13 +132,13 @@ The pins of the top level are env, out, lx, en, trim2, trim1, trim0, vdd and vss
 layout/core.py holds a device table and a floorplan for each cell, and layout/draw.py the device, guard-ring, array and wiring code. Devices are drawn from the kit's layer rules, placed in rows of diffusion strips and wired net by net.
 
 - The output arrays are two-finger units in three rows. The replica is one finger of a unit in the middle of the middle row, with the same poly bus, gate strap and neighbours as every other finger. Only its drain metal differs.
-- The OTA's input pair is common-centroid over two rows with dummies, and its folding sinks and summing mirror are interleaved.
+- The OTA's input pair is common-centroid over two rows with dummies, each row cut in two by an n-well tie to keep its middle within the latch-up distance, and its folding sinks and summing mirror are interleaved.
 - The comparator's input pair is common-centroid over two rows, and its four load devices share one centroid in 0.8 um fingers. The I_h units sit in two rows on either side of the reference.
 - Every strip ends in a shorted dummy. NMOS groups have a substrate ring and PMOS groups an n-well ring, with well ties at both ends of every row.
 
 ![drawn core](doc/core_layout.png)
 
-The picture is made by layout/picture.py from `make layout`.
+The picture is made by layout/picture.py (`make picture`) from the GDS of `make layout`.
 
 ## Benches
 

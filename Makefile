@@ -46,9 +46,9 @@ sizing:
 	$(PYTHON) sizing/delay.py
 
 # band at every corner without mismatch, recorded whether it passes or not
-hysteresis-corners:
+hysteresis-corners: extracted
 	@mkdir -p runs
-	@echo "# hysteresis band, schematic, no mismatch ($$(date -u +%Y-%m-%d))" > runs/hysteresis_corners.txt
+	@echo "# hysteresis band, drawn core from its merged extraction, no mismatch, written by make hysteresis-corners ($$(date -u +%Y-%m-%d))" > runs/hysteresis_corners.txt
 	@for corner in $(CORNERS); do \
 	  signoff sim $(CONFIG) hysteresis --corner $$corner --samples 0 2>&1 | grep "^hysteresis" >> runs/hysteresis_corners.txt \
 	    || echo "$$corner: run failed" >> runs/hysteresis_corners.txt; \

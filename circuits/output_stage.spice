@@ -30,7 +30,7 @@ XMSC pmid pmid vdd vdd sg13_hv_pmos w=13.2u l=0.45u ng=2          ; output PMOS 
 XMSD vbp vbp pmid vdd sg13_hv_pmos w=20u l=0.45u ng=2             ; half of MFP
 
 * MILLER COMPENSATION
-XCCP out cp cap_cmim w=16e-6 l=16e-6                              ; 0.38 pF, 58 deg at 220 ohm on the extracted core at fast_hot
+XCCP out cp cap_cmim w=16e-6 l=16e-6                              ; 0.38 pF, 65 deg at 220 ohm on the extracted core at fast_hot
 XRZP cp gp vss rppd w=1e-6 l=12e-6 b=0
 XCCN out cn cap_cmim w=16e-6 l=16e-6
 XRZN cn gn vss rppd w=1e-6 l=12e-6 b=0

@@ -104,8 +104,10 @@ transistor runs.
      - moderate
      - I_h trimmed 4% under the nominal 2 N I_h, so the spread is centred on 11.2 mA.
        The band stays 2 N I_h, so no other resistor enters.
-     - ``make hysteresis-corners``: 10.26 mA (slow_hot) to 12.17 mA (fast_cold), all
-       five corners within 10% of 11.2 mA.
+     - ``make hysteresis-corners`` on the extracted core: 10.67 mA (slow_hot) to
+       12.99 mA (fast_cold), all five corners within 16% of 11.2 mA against the row's
+       25%. At typ the band reads 11.70 mA, against 11.18 mA on the schematic before the
+       core was drawn; the cause of the 5% rise is not analysed yet.
    * - R3
      - The comparator's load mismatch moves one trip point, so the band width itself
        spread by 11.7% (sigma) at slow_cold with 0.9 um loads.

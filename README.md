@@ -102,7 +102,7 @@ The flow also needs ngspice 45, Magic and netgen (which signoff runs), the IHP S
 | closed_loop, loop_gain and startup, both configurations | 25 | 1 to 16 | 109 |
 | total | | | 10,820 |
 
-The next work adds five tracking runs inside the model bench, the power-down runs and two faults. At the tracking times above that adds about 4,800 s of tracking, and we allow 1,000 s for the power-down runs and for the faults, which rerun short benches. The total comes to about 16,600 s, or 35 minutes on 8 cores even with no idle core, which does not fit in 30 minutes. The plan fits only with one tracking run under 300 s (the 5-minute budget of finding F8). The eleven tracking runs would then take about 3,300 s and the total about 9,600 s, near 20 minutes. The tracking run's time is therefore listed in signoff/pending as tracking_cpu, with what was tried in doc/design_review.rst (G2).
+A second clean-clone run of commit 22b0146, with the same circuits and the same figures, took 25 minutes, with tracking runs of 535 to 742 s and 8,518 s of analysis in all, so the times move by a third with the load on the machine. The next work adds five tracking runs inside the model bench, the power-down runs and two faults. At the tracking times above that adds about 4,800 s of tracking, and we allow 1,000 s for the power-down runs and for the faults, which rerun short benches. The total comes to about 16,600 s, or 35 minutes on 8 cores even with no idle core, which does not fit in 30 minutes. The plan fits only with one tracking run under 300 s (the 5-minute budget of finding F8). The eleven tracking runs would then take about 3,300 s and the total about 9,600 s, near 20 minutes. The tracking run's time is therefore listed in signoff/pending as tracking_cpu, with what was tried in doc/design_review.rst (G2).
 
 ## Configurations
 

@@ -44,7 +44,7 @@ The quiescent deck at typ stopped at 5.04 us with a 2 ns ceiling, at 3.10 us wit
 
 We tried repeating a stopped run at a smaller ceiling inside the deck, and measuring only a run that reaches its end. signoff treats a run whose log holds "timestep too small" as a run without a value, even when a later run in the same deck completes, so the repeat cannot stand in for settings that complete.
 
-So the hysteresis deck now runs first-order gear (maxord = 1) with a 5 ns ceiling, which passed all 20 samples at slow_cold on the resized linear stage (about 137 s each with other runs sharing the machine). The quiescent deck runs with a 1 ns ceiling, which gave 5.04 mA at typ on the extracted core (978 s with other runs sharing the machine). Backward Euler damps the step-to-step change, so a rejected step is followed by an iterate closer to the last accepted point.
+So the hysteresis deck now runs first-order gear (maxord = 1) with a 5 ns ceiling, which passed all 20 samples at slow_cold on the resized linear stage (about 137 s each with other runs sharing the machine). The quiescent deck runs with a 1 ns ceiling, which gave 5.04 mA at typ on the extracted core (978 s with other runs sharing the machine). Why first-order integration completes where second-order does not was not traced; it was chosen because it completed every case tried.
 
 After the linear stage was resized for offset and idle current, the tracking run at fast_cold stopped at 3.81 us with the 1 ns ceiling. The same deck completed with 0.8 ns (1002 s), 0.7 ns (976 s), 0.5 ns (1102 s), and with trtol = 3 at 1 ns (1049 s), all with other runs sharing the machine. The figures of the four runs agree within 0.01%. The tracking deck now has a 0.7 ns ceiling. With it the other four corners completed in 755 to 797 s, no slower than with 1 ns.
 

@@ -3,8 +3,11 @@ CORE := signoff/hilotrack_core.toml
 CORE_CELLS := ota output_stage replica_sense comparator
 CORNERS := typ slow_cold slow_hot fast_cold fast_hot
 PYTHON ?= python3
+comma := ,
+space := $(subst ,, )
+CORNER_LIST := $(subst $(space),$(comma),$(CORNERS))
 
-.PHONY: tracking test check signoff sizing layout extracted picture hysteresis-corners crossed-corners clean
+.PHONY: tracking test check signoff sizing layout extracted picture hysteresis-corners crossed-corners thold-sweep lte-piece clean
 
 # main job: the whole circuit on the test waveform at typ
 tracking:
@@ -54,6 +57,32 @@ hysteresis-corners: extracted
 	    || echo "$$corner: run failed" >> runs/hysteresis_corners.txt; \
 	done
 	@cat runs/hysteresis_corners.txt
+
+# HOLD-TIME PLATEAU
+# The model at each corner with t_hold moved 10% each way, and the edges of the f_sw plateau
+# around the nominal t_hold, recorded whether they pass or not. The hold_time rows take their
+# limits from this record.
+MODEL_RUNS := runs/model_runs.toml
+
+thold-sweep: extracted
+	@mkdir -p runs
+	@echo "# model f_sw against t_hold, block benches on the drawn core from its merged extraction, no mismatch, written by make thold-sweep ($$(date -u +%Y-%m-%d))" > runs/thold_sweep.txt
+	@echo "# signoff sim $(MODEL_RUNS) thold_sweep --corner $(CORNER_LIST) --samples 0" >> runs/thold_sweep.txt
+	@signoff sim -j 5 $(MODEL_RUNS) thold_sweep --corner $(CORNER_LIST) --samples 0 --out build/thold_sweep > build/thold_sweep.log 2>&1; \
+	status=$$?; grep "^thold_sweep" build/thold_sweep.log >> runs/thold_sweep.txt; \
+	if [ $$status -ne 0 ]; then { echo "signoff exit status $$status"; grep -iv "^thold_sweep" build/thold_sweep.log; } >> runs/thold_sweep.txt; fi
+	@cat runs/thold_sweep.txt
+
+# LTE PIECE
+# The whole circuit at typ on 20 us of the LTE record, beside the model on the same piece.
+lte-piece: extracted
+	@mkdir -p runs
+	@echo "# model and whole circuit on 20 us of the LTE envelope at typ, drawn core from its merged extraction, written by make lte-piece ($$(date -u +%Y-%m-%d))" > runs/lte_piece.txt
+	@echo "# signoff sim $(MODEL_RUNS) lte_piece --corner typ --samples 0" >> runs/lte_piece.txt
+	@signoff sim -j 1 $(MODEL_RUNS) lte_piece --corner typ --samples 0 --out build/lte_piece > build/lte_piece.log 2>&1; \
+	status=$$?; grep "^lte_piece" build/lte_piece.log >> runs/lte_piece.txt; \
+	if [ $$status -ne 0 ]; then { echo "signoff exit status $$status"; grep -iv "^lte_piece" build/lte_piece.log; } >> runs/lte_piece.txt; fi
+	@cat runs/lte_piece.txt
 
 # CROSSED CORNERS
 # Each block's shortest bench at the pairings of supply, temperature, MOS and passives that the

@@ -45,7 +45,9 @@ meas tran iup find i(Vramp) when v(cmp)=$&half rise=1
 meas tran idown find i(Vramp) when v(cmp)=$&half fall=1
 let band_ma = (iup - idown)*1000
 let band_ok = abs(band_ma/11.2 - 1) le 0.25
-print band_ma band_ok
+let band_up_ma = iup*1000
+let band_down_ma = idown*1000
+print band_ma band_ok band_up_ma band_down_ma
 rusage time
 .endc
 .end

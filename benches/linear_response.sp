@@ -1,8 +1,10 @@
 linear stage for the model: lag, output impedance against load current, output noise
 
 * SUPPLY AND BIAS
-Vdd vdd 0 {vdd}
-Ven active 0 {vdd}
+* The transient starts from zero with the supply ramping, and the AC and noise analyses take
+* the DC value.
+Vdd vdd 0 dc {vdd} pwl(0 0 0.5u {vdd})
+Ven active 0 dc {vdd} pwl(0 0 0.6u 0 0.605u {vdd})
 XBIAS active ready ib_ota ib_out ib_rep ib_cmp ib_drv vdd 0 bias
 XLOAD3 ib_drv ib_drv vdd vdd sg13_hv_pmos w=8u l=2u ng=1
 
@@ -22,10 +24,21 @@ Rt1 trim1 0 1k
 Rt0 trim0 0 1k
 
 * LOAD
-* A DC current drawn from out sets the linear stage's current. The buck carries the rest of
-* the PA current in the whole circuit, so no resistor is returned to out here.
+* A current drawn from out sets the linear stage's current. The buck carries the rest of
+* the PA current in the whole circuit, so no resistor is returned to out here. In the
+* transient the current ramps from -50 to 90 mA and back at 100 mA/us, about the slope at
+* which the test waveform's linear-stage current crosses zero.
 Cl out 0 20p
-Iload out 0 dc 0 ac 1
+Iload out 0 dc 0 ac 0 pwl(0 -50m 3u -50m 4.4u 90m 4.9u 90m 6.3u -50m 6.8u -50m)
+.param ramp_up=3u ramp_down=4.9u slope=100e3
+.csparam ramp_up={ramp_up}
+.csparam ramp_down={ramp_down}
+.csparam slope={slope}
+
+* A tighter truncation limit, first-order integration and a 2 ns step ceiling for the
+* transient, because a Newton iterate far from the solution can leave a NaN from the kit's
+* PSP model (doc/failures/bench-timestep-collapse.md).
+.option trtol=3 maxord=1
 
 .control
 
@@ -37,7 +50,7 @@ print static_ma
 
 * OUTPUT NOISE
 * Integrated from 1 kHz to 20 MHz, the band of a 5 MHz LTE envelope and its images. It runs
-* first so that its plots are noise1 and noise2. KLU is not used, because it breaks .noise.
+* ahead of the other analyses so that its plots are noise1 and noise2. KLU is not used, because it breaks .noise.
 noise v(out) venv dec 20 1k 20meg
 let noise_uv = noise2.onoise_total*1e6
 let noise_nv_1meg = noise1.onoise_spectrum[60]*1e9
@@ -47,28 +60,28 @@ print noise_uv noise_nv_1meg noise_check_hz
 * LAG FROM ENV TO OUT
 * Phase at 500 kHz, with no load current.
 alter @venv[acmag] = 1
-alter @iload[acmag] = 0
 ac lin 1 500k 500k
 let h = v(out)/v(envs)
 let gain = mag(h)
 let lag_ns = -cph(h)/(2*pi*500e3)*1e9
 print gain lag_ns
 
-* OUTPUT IMPEDANCE AND STATIC ERROR
-* One operating point and one AC point at 1 MHz for each load current. The imaginary part
-* of the closed-loop output impedance is the inductance that the class-AB crossover raises.
-alter @venv[acmag] = 0
-alter @iload[acmag] = 1
+* OUTPUT ERROR AGAINST LOAD CURRENT
+* The error is read on the rising and the falling ramp at each current of the table. Their
+* mean is the static error, and half their difference over the slope is the inductance of
+* the output. It is a transient, because an operating point at each current failed to
+* converge at some currents and corners.
+tran 1n 7u 0 2n uic
+let error_mv = (v(out) - 2*v(env))*1000
 foreach current -40m -20m -10m -5m -2m -1m 0 1m 2m 5m 10m 20m 40m 60m 80m
-  alter @iload[dc] = $current
-  op
-  let static_mv = (v(out) - 2*v(env))*1000
-  set static = "$&static_mv"
-  ac lin 1 1meg 1meg
-  let z = -v(out)
-  let resistance = real(z)
-  let inductance_nh = imag(z)/(2*pi*1e6)*1e9
-  echo output_impedance $current $static $&resistance $&inductance_nh
+  let now = $current
+  let t_rising = ramp_up + (now + 50m)/slope
+  let t_falling = ramp_down + (90m - now)/slope
+  meas tran rising_mv find error_mv at=$&t_rising
+  meas tran falling_mv find error_mv at=$&t_falling
+  let static = (rising_mv + falling_mv)/2
+  let inductance_nh = (falling_mv - rising_mv)*1e-3/(2*slope)*1e9
+  echo output_impedance $current $&static $&inductance_nh
 end
 rusage time
 .endc

@@ -18,7 +18,7 @@ import tracking_figures  # noqa: E402
 LEAF_INCLUDE = re.compile(r"(?im)^\.include\s+\"?(circuits/\S+?\.spice)\"?\s*$")
 VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+|nan|-?inf)\s*$")
 FAILURE = re.compile(r"(?im)^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|failed!")
-IMPEDANCE = re.compile(r"^output_impedance\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
+IMPEDANCE = re.compile(r"^output_impedance\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
 IMPEDANCE_CURRENTS_MA = (-40, -20, -10, -5, -2, -1, 0, 1, 2, 5, 10, 20, 40, 60, 80)
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 LTE_SETTLE = 20e-6              # s, the inductor current's L/R is 3.2 us
@@ -115,10 +115,10 @@ def impedance_table(text):
             match = IMPEDANCE.match(line)
             if not match:
                 raise BenchError(f"linear_response: garbled line {line!r}")
-            rows.append([spice_number(match[1]) * 1e3, *(spice_number(word) for word in match.group(2, 3, 4))])
+            rows.append([spice_number(match[1]) * 1e3, spice_number(match[2]), spice_number(match[3])])
     if [round(row[0], 6) for row in rows] != list(IMPEDANCE_CURRENTS_MA):
         raise BenchError(f"linear_response: output impedance at {[row[0] for row in rows]} mA, expected {list(IMPEDANCE_CURRENTS_MA)}")
-    current, static, _, inductance = zip(*rows)
+    current, static, inductance = zip(*rows)
     return current, static, inductance
 
 

@@ -193,7 +193,7 @@ def test_values_found_and_missing():
 
 
 def impedance_lines(currents=bench.IMPEDANCE_CURRENTS_MA):
-    return "\n".join(f"output_impedance {current}m 0.1 0.01 {90 - abs(current)}" for current in currents)
+    return "\n".join(f"output_impedance {current}m 0.1 {90 - abs(current)}" for current in currents)
 
 
 def test_impedance_table_read():
@@ -207,7 +207,7 @@ def test_impedance_table_garbled_or_short_fails():
     with pytest.raises(bench.BenchError):
         bench.impedance_table(impedance_lines(bench.IMPEDANCE_CURRENTS_MA[:-1]))
     with pytest.raises(bench.BenchError):
-        bench.impedance_table(impedance_lines() + "\noutput_impedance 0 Note: 0.1\n")
+        bench.impedance_table(impedance_lines() + "\noutput_impedance 0 Note:\n")
 
 
 def test_deck_keeps_levels_and_drops_leaves():

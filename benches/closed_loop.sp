@@ -34,6 +34,9 @@ let bw3db_mhz = f3db/1e6
 let gain_db = g0
 let peaking_db = peak - g0
 print bw1db_mhz bw3db_mhz gain_db peaking_db
+set wr_singlescale
+set wr_vecnames
+wrdata closed_loop.dat gain
 rusage time
 .endc
 .end

@@ -76,7 +76,7 @@ The test command runs the unit tests of the project's own measurements, draws an
 
     make check
 
-The flow also needs ngspice 45, Magic and netgen (which signoff runs), the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, Python 3 with numpy, pytest and gdstk, and GNU make. `.ci/run` installs the Python and Debian packages and calls `make check`.
+The flow also needs ngspice 45, Magic and netgen (which signoff runs), the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, Python 3 with numpy, pytest, gdstk and matplotlib, and GNU make. `.ci/run` installs the Python and Debian packages and calls `make check`.
 
 | Target | What it does | Result |
 |---|---|---|
@@ -146,7 +146,7 @@ The picture is made by layout/picture.py (`make picture`) from the GDS of `make 
 |---|---|---|
 | tracking | benches/tracking.sp with benches/tracking_figures.py | error_mv, efficiency_pct, fsw_mhz, share_pct, ripple_mv; fenv sets the envelope and tmax the step ceiling |
 | hysteresis | benches/hysteresis.sp | band_ma, band_ok |
-| closed_loop | benches/closed_loop.sp | bw1db_mhz |
+| closed_loop | benches/closed_loop.sp | bw1db_mhz, and the gain in dB against frequency in closed_loop.dat |
 | loop_gain | benches/loop_gain.sp | pm_deg, ugf_mhz at 22 and 220 ohm |
 | quiescent | benches/quiescent.sp | idd_ma |
 | startup | benches/startup.sp | time_us for an enable step, 10 us and 1 ms supply ramps and a zero-current operating point |
@@ -155,6 +155,20 @@ The picture is made by layout/picture.py (`make picture`) from the GDS of `make 
 | dead_time | benches/dead_time.sp | dead_time_ns at one cmp edge each way, short enough for mismatch samples |
 
 The ripple is taken as the largest deviation of out - 2 env from its fit by the DC term and the first three envelope harmonics, over 8 to 12 us. The transient benches of the whole circuit start from zero with the supply ramping, so no DC operating point of the driver's latches is solved. Steps are held short, because a Newton iterate far from the solution can carry a NaN out of the kit's PSP model and stop the run (doc/failures/bench-timestep-collapse.md). The tracking deck has a 0.7 ns step ceiling and 0.5 ns for the 250 kHz case, the quiescent deck 1 ns, and the hysteresis deck 5 ns with first-order integration.
+
+## Plots and the LTE envelope
+
+The datasheet's plots are drawn from one signoff run folder:
+
+    python3 doc/plots.py [RUN] [--out DIR] [--only NAME]
+
+RUN defaults to build/signoff/hilotrack and the PNGs go to RUN/plots unless DIR is given. The script draws the tracking waveform at typ (tracking.png), efficiency and f_sw over the corners (efficiency_fsw.png), the closed-loop response of every corner (closed_loop.png) and the LTE efficiency of the model (lte_efficiency.png). Each caption names the run folder and says which blocks were simulated from the extracted layout and which from the schematic, as read from the cells.spice of the runs. A plot whose file or figure is missing fails with the path it read and leaves no PNG, and the command then exits with status 1. The LTE plot fails this way until the model gives lte.efficiency_pct.
+
+tests/cases/lte_envelope.py synthesizes the LTE test envelope with a fixed seed. It is a 16QAM OFDM signal of a 5 MHz channel (300 subcarriers of 15 kHz, 512-point IFFT at 7.68 MHz, normal cyclic prefix), clipped to a PAR of 7 dB and mapped so that its zero is at 0.125 V and its peak at 1.125 V. A piece of it is written as a two-column PWL file for the XSPICE filesource of ngspice:
+
+    python3 tests/cases/lte_envelope.py lte.pwl --duration 1e-4 --from 5e-4 --step 1e-9
+
+A piece is cut from a record that starts at 0 s, and a record shorter than about 0.1 ms can peak below 7 dB, in which case the command fails.
 
 ## Documents
 

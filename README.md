@@ -125,7 +125,7 @@ Magic extracts one transistor per finger (895 in the four cells, against 94 in t
 | bias | circuits/bias.spice | beta multiplier plus V_GS/R leg, start-up, ready after the currents settle, five 20 uA sinks |
 | linear_stage, hilotrack | circuits/linear_stage.spice, circuits/hilotrack.spice | wiring levels |
 
-The pins of the top level are env, out, lx, en, trim2, trim1, trim0, vdd and vss. trim[2:0] sets I_h from 0.6 to 1.3 times its mid-code value in steps of 0.1. The design has no synthesised logic. The driver's gates are transistor-level and are judged by the hold and dead_time benches.
+The pins of the top level are env, out, lx, en, trim2, trim1, trim0, vdd and vss. trim[2:0] sets I_h from 0.6 to 1.3 times its mid-code value in steps of 0.1. The design has no synthesised logic, because the specification asks for none. The driver's gates are transistor-level and are judged by the hold, dead_time and power_down benches.
 
 ## Layout
 
@@ -155,6 +155,35 @@ The picture is made by layout/picture.py (`make picture`) from the GDS of `make 
 | dead_time | benches/dead_time.sp | dead_time_ns at one cmp edge each way, short enough for mismatch samples |
 
 The ripple is taken as the largest deviation of out - 2 env from its fit by the DC term and the first three envelope harmonics, over 8 to 12 us. The transient benches of the whole circuit start from zero with the supply ramping, so no DC operating point of the driver's latches is solved. Steps are held short, because a Newton iterate far from the solution can carry a NaN out of the kit's PSP model and stop the run (doc/failures/bench-timestep-collapse.md). The tracking deck has a 0.7 ns step ceiling and 0.5 ns for the 250 kHz case, the quiescent deck 1 ns, and the hysteresis deck 5 ns with first-order integration.
+
+## Model
+
+model/hilotrack_model.py is a time-step model of the whole circuit on a 1 ns grid. It carries:
+
+- the inductor current between the comparator's two trip points, with the driver delay, the hold-time limit and the forced pulse, and a timer that restarts on every edge of the driver state
+- the power switches as their on-resistances, and the inductor as 56 uH with 17.6 ohm
+- the linear stage as its gain and a first-order lag, plus an output error that depends on the linear stage's current, the static error and an inductance, both read against that current, so the class-AB crossover enters as it is measured
+- the supply current as the class-AB PMOS current (with the product of the two output currents held at the idle current squared), the PMOS switch current, the charge of one switching cycle at each turn-on, and the rest of the quiescent current
+
+Its figures are taken by the functions of benches/tracking_figures.py, so the model and the transistors are measured the same way. f_sw is the count of rising edges of lx over 8 to 12 us, two whole envelope periods, on both sides. The switching locks to the envelope, so this count is exact, and a model on the wrong plateau misses by 25% or more. The output noise is an estimate from .noise of the linear stage, integrated from 1 kHz to 20 MHz. The ngspice devices are silent in a transient, so the switching adds nothing to it.
+
+The model takes its parameters at each corner from block benches that it runs itself through $SIGNOFF_HEADER and $SIGNOFF_NETLIST (model/bench.py):
+
+| Parameter | Bench |
+|---|---|
+| trip points of the comparator | benches/hysteresis.sp, band_up_ma and band_down_ma |
+| t_hold, forced pulse, driver delay, switch resistances, charge of one cycle, driver current | benches/hold.sp |
+| class-AB idle current | benches/linear_dc.sp |
+| gain, lag, output error against current, supply current at rest, output noise | benches/linear_response.sp |
+
+The output error table comes from a current ramp of 100 mA/us each way between -50 and 90 mA. At fast_cold an operating point and an AC point at 1 MHz for each current gave the same table within 0.1 nH and 0.05 mV at the ten currents where the operating point converged, and failed at the others. The bias block is counted in the supply current of linear_response and again in the driver current of hold, about 0.2 mA. The body diode in the dead time, the comparator's own delay and the 50 ohm source are left out.
+
+| Command bench | What it runs | Figures |
+|---|---|---|
+| model | block benches, the model on the test waveform, and benches/tracking.sp at the same corner | fsw_error_pct, the model's error_mv, efficiency_pct, fsw_mhz, share_pct, ripple_mv and loss split, and the same with _transistor from the tracking run |
+| lte | block benches and the model on 1 ms of the LTE envelope after 20 us to settle | efficiency_pct, fsw_mhz, error_mv, share_pct, loss split |
+| thold_sweep (runs/model_runs.toml) | block benches and the model with t_hold moved 10% each way and the edges of the f_sw plateau found by bisection | fsw_90_mhz, fsw_100_mhz, fsw_110_mhz, plateau_low_ns, plateau_high_ns |
+| lte_piece (runs/model_runs.toml) | block benches, the model and the whole circuit on 20 us of the LTE envelope at typ | the model's figures and the same with _transistor |
 
 ## Plots and the LTE envelope
 

@@ -260,6 +260,7 @@ def draw(run, name, output):
     try:
         figure = PLOTS[name](run)
     except Exception:
+        plt.close("all")
         path.unlink(missing_ok=True)
         raise
     path.parent.mkdir(parents=True, exist_ok=True)

@@ -124,9 +124,13 @@ XCthr threshold vss cap_cmim w=10e-6 l=10e-6                     $ kickback filt
 XMtail tail nbias vss vss sg13_hv_nmos w=2u l=2u ng=1 m=2        $ 10 uA
 XMin1 load ramp tail vss sg13_hv_nmos w=4u l=1u ng=1 m=1
 XMin2 expired_raw threshold tail vss sg13_hv_nmos w=4u l=1u ng=1 m=1
-XMload1 load load vdd vdd sg13_hv_pmos w=2u l=1u ng=1 m=1
-XMload2 expired_raw load vdd vdd sg13_hv_pmos w=2u l=1u ng=1 m=1
+XMload1 load load load_top vdd sg13_hv_pmos w=2u l=1u ng=1 m=1
+XMload2 expired_raw load load_top vdd sg13_hv_pmos w=2u l=1u ng=1 m=1
 XMexpoff expired_raw active_b vss vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1 $ low while inactive
+
+* The loads are cut while inactive. Otherwise the pull-down on expired_raw draws 0.23 mA
+* from the loads through both input devices, whose gates sit at vdd once the divider is off.
+XMloadoff load_top active_b vdd vdd sg13_hv_pmos w=4u l=0.45u ng=1 m=1 $ 13 mV at 10 uA
 Xexp1 expired_raw expired_b vdd vss switch_driver_inv
 Xexp2 expired_b expired vdd vss switch_driver_inv
 

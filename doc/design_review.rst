@@ -55,8 +55,11 @@ transistor runs.
        junction and rings out past the rails.
      - serious
      - Sequenced power-down in switch_driver, with active held until the inductor is
-       empty (first cut in the schematic).
-     - power_down bench, not built yet and listed in signoff/pending.
+       empty.
+     - power_down bench at every corner, rows power_down_out_low, power_down_out_high,
+       power_down_time, power_down_lag, power_down_switches_off, power_up_switches_off
+       and power_down_residual. The residual row is missed because of output_stage and
+       is listed in signoff/pending (doc/failures/driver-powerdown-residual.md).
    * - F5
      - Timing a start-up from the start or the end of a 10 us ramp either fails a good
        bias or passes a dead one.
@@ -218,4 +221,5 @@ transistor runs.
      - Power-down cases with the load on cannot reach negative inductor current.
      - moderate
      - Peak-current case with the load, both band edges and en rising with no load.
-     - Comes with the power_down bench; listed in signoff/pending.
+     - power_down bench, cases 1 to 4, with rows on out, the residual current, the
+       active fall time and the gate drive of both switches.

@@ -102,7 +102,7 @@ The flow also needs ngspice 45, Magic and netgen (which signoff runs), the IHP S
 | closed_loop, loop_gain and startup, both configurations | 25 | 1 to 16 | 109 |
 | total | | | 10,820 |
 
-A second clean-clone run of commit 22b0146, with the same circuits and the same figures, took 25 minutes, with tracking runs of 535 to 742 s and 8,518 s of analysis in all, so the times move by a third with the load on the machine. The next work adds five tracking runs inside the model bench, the power-down runs and two faults. At the tracking times above that adds about 4,800 s of tracking, and we allow 1,000 s for the power-down runs and for the faults, which rerun short benches. The total comes to about 16,600 s, or 35 minutes on 8 cores even with no idle core, which does not fit in 30 minutes. The plan fits only with one tracking run under 300 s (the 5-minute budget of finding F8). The eleven tracking runs would then take about 3,300 s and the total about 9,600 s, near 20 minutes. The tracking run's time is therefore listed in signoff/pending as tracking_cpu, with what was tried in doc/design_review.rst (G2).
+A second clean-clone run of commit 22b0146, with the same circuits and the same figures, took 25 minutes, with tracking runs of 535 to 742 s and 8,518 s of analysis in all, so the times move by a third with the load on the machine. The next work adds five tracking runs inside the model bench, the power-down runs and two faults. At the tracking times above that adds about 4,800 s of tracking, and we allow 1,000 s for the power-down runs and for the faults, which rerun short benches. The power_down bench alone takes 3,011 s of analysis at the five corners (20 runs of 92 to 278 s, on a machine shared with other runs), about 2,000 s more than allowed, which the totals below leave out. The total comes to about 16,600 s, or 35 minutes on 8 cores even with no idle core, which does not fit in 30 minutes. The plan fits only with one tracking run under 300 s (the 5-minute budget of finding F8). The eleven tracking runs would then take about 3,300 s and the total about 9,600 s, near 20 minutes. The tracking run's time is therefore listed in signoff/pending as tracking_cpu, with what was tried in doc/design_review.rst (G2).
 
 ## Configurations
 
@@ -121,7 +121,7 @@ Magic extracts one transistor per finger (895 in the four cells, against 94 in t
 | output_stage | circuits/output_stage.spice | 1.2 mm PMOS and 0.6 mm NMOS output devices in 200 fingers each, with one finger of each (the replicas) brought out as dp and dn, translinear class-AB control for 2.5 mA idle, 0.38 pF Miller capacitors, 8k/8k divider with a 0.38 pF feed-forward capacitor |
 | replica_sense | circuits/replica_sense.spice | replica drains held at out by matched diode-cascode pairs, 1 kohm to vss on each side |
 | comparator | circuits/comparator.spice | PMOS pair with a cross-coupled load at 0.8 of its diodes, I_h = (6 + code) x 2.8 uA steered into sense or sref by cmp |
-| switch_driver | circuits/switch_driver.spice | hold timer (t_hold 820 ns at typ) with restart on every output edge, forced pulse timed by an rppd and cap_cmim ramp against vdd/2, dead-time interlock, tapered chains, 8.4 mm PMOS and 2.0 mm NMOS switches, first-cut power-down sequence |
+| switch_driver | circuits/switch_driver.spice | hold timer (t_hold 820 ns at typ) with restart on every output edge, forced pulse timed by an rppd and cap_cmim ramp against vdd/2, dead-time interlock, tapered chains, 8.4 mm PMOS and 2.0 mm NMOS switches, power-down sequence with one-shot rectifiers, zero-current detection and an 8 us timer |
 | bias | circuits/bias.spice | beta multiplier plus V_GS/R leg, start-up, ready after the currents settle, five 20 uA sinks |
 | linear_stage, hilotrack | circuits/linear_stage.spice, circuits/hilotrack.spice | wiring levels |
 
@@ -153,8 +153,9 @@ The picture is made by layout/picture.py (`make picture`) from the GDS of `make 
 | hold | benches/hold.sp | thold_ns, pulse_ns, spacing_ns, restart_error_pct, dead_time_ns, delay_ns |
 | linear_dc | benches/linear_dc.sp | offset_mv, idle_ma, offsets at both ends of the input range |
 | dead_time | benches/dead_time.sp | dead_time_ns at one cmp edge each way, short enough for mismatch samples |
+| power_down | benches/power_down.sp | out_min_v and out_to_vdd_v in every case, residual_ma, active_fall_us, active_lag_ns and late_drive_v when en falls at the peak inductor current with 22 ohm (case 1) or at either band edge with no load (cases 2 and 3), early_drive_v when en rises with no load (case 4) |
 
-The ripple is taken as the largest deviation of out - 2 env from its fit by the DC term and the first three envelope harmonics, over 8 to 12 us. The transient benches of the whole circuit start from zero with the supply ramping, so no DC operating point of the driver's latches is solved. Steps are held short, because a Newton iterate far from the solution can carry a NaN out of the kit's PSP model and stop the run (doc/failures/bench-timestep-collapse.md). The tracking deck has a 0.7 ns step ceiling and 0.5 ns for the 250 kHz case, the quiescent deck 1 ns, and the hysteresis deck 5 ns with first-order integration.
+The ripple is taken as the largest deviation of out - 2 env from its fit by the DC term and the first three envelope harmonics, over 8 to 12 us. The transient benches of the whole circuit start from zero with the supply ramping, so no DC operating point of the driver's latches is solved. The power_down deck starts with the supply on and the bias ready timer charged, so the driver switches within 0.1 us, with out at twice the envelope and, in case 1, the inductor near its peak current. Steps are held short, because a Newton iterate far from the solution can carry a NaN out of the kit's PSP model and stop the run (doc/failures/bench-timestep-collapse.md). The tracking deck has a 0.7 ns step ceiling and 0.5 ns for the 250 kHz case, the quiescent and power_down decks 1 ns, and the hysteresis deck 5 ns with first-order integration.
 
 ## Documents
 

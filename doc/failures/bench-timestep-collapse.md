@@ -49,3 +49,17 @@ So the hysteresis deck now runs first-order gear (maxord = 1) with a 5 ns ceilin
 After the linear stage was resized for offset and idle current, the tracking run at fast_cold stopped at 3.81 us with the 1 ns ceiling. The same deck completed with 0.8 ns (1002 s), 0.7 ns (976 s), 0.5 ns (1102 s), and with trtol = 3 at 1 ns (1049 s), all with other runs sharing the machine. The figures of the four runs agree within 0.01%. The tracking deck now has a 0.7 ns ceiling. With it the other four corners completed in 755 to 797 s, no slower than with 1 ns.
 
 A run can still stop this way, since these settings only make a stray iterate less likely. A stop is a failed run, never a figure, and its log names the time.
+
+## Stops in the power_down bench
+
+The power_down deck was first run with first-order gear, trtol = 3 and a 2 ns ceiling, as in the hysteresis deck. The whole circuit then took steps of about 0.25 ns even where nothing switched, 6,415 time points in the first 0.3 us (242 s). With second-order gear and a 0.7 ns ceiling the same 0.3 us took 894 points (31 s), so the deck uses second-order gear.
+
+With a 1 ns ceiling, 19 of the 20 runs at the five corners completed, in 85 to 201 s each. fast_cold case 2 stopped at 0.243 us, at the first lower band edge, with "trouble with node trim2". The deck of that run, repeated alone:
+
+| Settings | fast_cold case 2 | Analysis time (s) |
+|---|---|---|
+| 1 ns ceiling | stops at 0.243 us | 31 |
+| 0.7 ns ceiling | completes | 132 |
+| 1 ns ceiling, trtol = 3 | completes | 144 |
+
+The two that completed agree within 0.1% in every figure. The deck now has a 0.7 ns ceiling, as the tracking deck does.

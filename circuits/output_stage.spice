@@ -45,4 +45,6 @@ XMENB enb en vss vss sg13_hv_nmos w=1u l=0.45u ng=1
 XMENB2 enb en vdd vdd sg13_hv_pmos w=2u l=0.45u ng=1
 XMOFFP gp en vdd vdd sg13_hv_pmos w=10u l=0.45u ng=1              ; en low: output PMOS off
 XMOFFN gn enb vss vss sg13_hv_nmos w=5u l=0.45u ng=1              ; en low: output NMOS off
+XMOFFVN vbn enb vss vss sg13_hv_nmos w=1u l=0.45u ng=1            ; en low: class-AB pair off, no current from gp to gn
+XMOFFVP vbp en vdd vdd sg13_hv_pmos w=2u l=0.45u ng=1
 .ends output_stage

@@ -251,6 +251,8 @@ XMENB  n enb   en     vss  vss  1    0.45 1
 XMENB2 p enb   en     vdd  vdd  2    0.45 1
 XMOFFP p gp    en     vdd  vdd  10   0.45 1
 XMOFFN n gn    enb    vss  vss  5    0.45 1
+XMOFFVN n vbn  enb    vss  vss  1    0.45 1
+XMOFFVP p vbp  en     vdd  vdd  2    0.45 1
 """)
 
 
@@ -339,13 +341,13 @@ def output_stage():
     groups = [
         Group("n", "vss", [
             Row([strip(t, ["XMNS1", "XMNS2"]), single(t, "XMSA"), single(t, "XMSB"), single(t, "XMFN"),
-                 single(t, "XMOFFN"), single(t, "XMENB")]),
+                 single(t, "XMOFFN"), single(t, "XMENB"), single(t, "XMOFFVN")]),
             Row([resistor(t, "XRZP"), resistor(t, "XRZN")] + ladder(t, ["XRF1", "XRF2"], 4)),
         ]),
         Group("p", "vdd", [
             Row([strip(t, ["XMPS", "XMPS", "XMREF", "XMREF", "XMPS2", "XMPS2"] * 2), single(t, "XMOFFP"),
                  single(t, "XMENB2")]),
-            Row([single(t, "XMFP"), single(t, "XMSC"), single(t, "XMSD")]),
+            Row([single(t, "XMFP"), single(t, "XMSC"), single(t, "XMSD"), single(t, "XMOFFVP")]),
         ]),
         Group("n", "vss", [
             Row([capacitor(t, "XCCP"), capacitor(t, "XCCN"), capacitor(t, "XCFF")]),

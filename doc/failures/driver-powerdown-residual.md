@@ -16,7 +16,7 @@ There are two paths, one in each block.
 ## Fix
 
 - switch_driver: the comparator's loads are fed through XMloadoff, a PMOS that is off while the driver is inactive. The driver alone then draws 4 uA after power-down, the charging current of the power-down timer, against 0.23 mA before. XMloadoff drops about 13 mV at 10 uA. The hold and dead_time rows at typ and fast_cold kept their figures (t_hold 822.6 ns, pulse 49.07 ns and dead time 4.12 and 4.31 ns at typ, pulse 41.71 ns and dead time 3.29 and 3.33 ns at fast_cold).
-- output_stage is drawn, and it is not changed here. An NMOS from vbn to vss driven by enb and a PMOS from vbp to vdd driven by en took the output stage schematic alone from 95 uA to 2 nA while disabled (scratch deck at typ, out at 0 V). With them in a scratch copy of circuits/output_stage.spice, the bench on the schematics read 0.016 mA at slow_cold in case 3, against 0.591 mA without them. The change needs layout/core.py and a new extraction. Until it is made the row power_down_residual is missed at every corner, and it is listed in signoff/pending.
+- output_stage: XMOFFVN pulls vbn to vss and XMOFFVP pulls vbp to vdd while en is low, so the class-AB pair is off with the output devices. They took the output stage schematic alone from 95 uA to 2 nA while disabled (scratch deck at typ, out at 0 V). Both are minimum devices placed in the existing rows of the drawn cell (layout/core.py), and DRC and LVS of output_stage pass with them. On the extracted core the bench reads 0.008 to 0.014 mA at slow_cold, the worst corner before, and the 1-dB bandwidth at slow_hot (16.63 MHz) and the phase margin at fast_hot and 220 ohm (65.3 deg) moved by under 0.1 MHz and 0.2 deg.
 
 ## Runs
 
@@ -26,6 +26,7 @@ There are two paths, one in each block.
 | 0 | none | 0.42 mA with the whole circuit disabled at typ, 0.23 mA in switch_driver, 0.15 mA in output_stage | the run folder's run.sp with each block on its own 0 V source and `show n : ids vds vgs` after the transient |
 | 1 | XMloadoff in switch_driver | driver alone 4 uA, residual_ma 0.12 to 0.59 mA over the corners, all but a few microamperes in output_stage | `signoff sim signoff/hilotrack.toml power_down --corner typ,slow_cold,slow_hot,fast_cold,fast_hot --samples 0 -j 3`, and for case 3 after its run was lengthened to 2.2 us the same with `--at case=3` |
 | check | XMloadoff, and in a scratch copy two devices turning off vbn and vbp in output_stage | residual_ma 0.016 at slow_cold, case 3, schematics (0.591 without the two devices) | `signoff sim signoff/hilotrack.toml power_down --corner slow_cold --samples 0 --at case=3 --schematic -j 1` |
+| 2 | XMOFFVN and XMOFFVP drawn in output_stage, new extraction | residual_ma 0.0079, 0.0145 and 0.0125 at slow_cold in cases 1 to 3, extracted core | `make extracted`, then `signoff sim signoff/hilotrack.toml power_down --corner slow_cold --samples 0 -j 2` |
 
 residual_ma after attempt 1:
 

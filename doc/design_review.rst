@@ -40,8 +40,9 @@ transistor runs.
      - serious
      - t_hold of 820 ns at typ from an rppd and cap_cmim product with a threshold
        ratiometric to the ramp supply.
-     - hold bench (thold_ns). The model's sweep of t_hold is not built yet and is listed
-       in signoff/pending.
+     - ``make thold-sweep`` (runs/thold_sweep.txt): the model at each corner with t_hold
+       moved 10% each way and the edges of its f_sw plateau. Every corner sits 11% or
+       more from a step. The hold_time rows hold hold.thold_ns inside those margins.
    * - F3
      - A timer that runs from the comparator's last edge fires again right after its own
        forced pulse, and f_sw runs to 4 to 16 MHz.
@@ -58,8 +59,8 @@ transistor runs.
        empty.
      - power_down bench at every corner, rows power_down_out_low, power_down_out_high,
        power_down_time, power_down_lag, power_down_switches_off, power_up_switches_off
-       and power_down_residual. The residual row is missed because of output_stage and
-       is listed in signoff/pending (doc/failures/driver-powerdown-residual.md).
+       and power_down_residual. The residual row needed the class-AB pair of
+       output_stage turned off too (doc/failures/driver-powerdown-residual.md).
    * - F5
      - Timing a start-up from the start or the end of a 10 us ramp either fails a good
        bias or passes a dead one.
@@ -206,17 +207,20 @@ transistor runs.
      - The tracking error at typ is set by the class-AB crossover.
      - moderate
      - The model must carry the crossover as measured.
-     - Comes with the model; listed in signoff/pending.
+     - The model's output error against the linear stage's current, static and
+       inductive, from a current ramp in benches/linear_response.sp. The model bench
+       prints the model's error beside the transistors' at every corner.
    * - G7
      - The model's f_sw agreement is a plateau comparison.
      - moderate
      - Edge counts over the same whole periods on both sides.
-     - Comes with the model and its t_hold sweep; listed in signoff/pending.
+     - model_agreement at every corner, and the t_hold sweep of F2.
    * - G8
      - A hold-timer resistor at half length would not be caught by any row.
      - moderate
      - A row of the project's own on hold.thold_ns and a planted fault aimed at it.
-     - Comes with the model's plateau analysis; listed in signoff/pending.
+     - hold_time rows at each corner from the plateau analysis, and the planted fault
+       tests/faults/hold_timer_half_length.patch, which hold_time_typ catches.
    * - G9
      - Power-down cases with the load on cannot reach negative inductor current.
      - moderate

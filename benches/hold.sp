@@ -99,10 +99,12 @@ let falls = (lx_earlier - lx_later) gt 0.5
 let pulse_count = mean(falls*in_window)*length(falls)
 
 * DEAD TIME AT THE FIRST FORCED PULSE
-meas tran t_gp_off when v(x1.gp)=$&p_off rise=1 td=1.5u
-meas tran t_gn_on when v(x1.gn)=$&n_off rise=1 td=1.5u
-meas tran t_gn_off when v(x1.gn)=$&n_off fall=1 td=1.5u
-meas tran t_gp_on when v(x1.gp)=$&p_off fall=1 td=1.5u
+* The window opens just before that pulse, wherever t_hold puts it.
+let t_gates_from = t_f1 - 20n
+meas tran t_gp_off when v(x1.gp)=$&p_off rise=1 td=$&t_gates_from
+meas tran t_gn_on when v(x1.gn)=$&n_off rise=1 td=$&t_gates_from
+meas tran t_gn_off when v(x1.gn)=$&n_off fall=1 td=$&t_gates_from
+meas tran t_gp_on when v(x1.gp)=$&p_off fall=1 td=$&t_gates_from
 
 * DRIVER CURRENT WITH NO SWITCHING
 * The PMOS switch carries the inductor current from vdd, so it is taken out.

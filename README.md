@@ -16,51 +16,64 @@ The core (ota, output_stage, replica_sense, comparator) is drawn by one gdstk sc
 
 ## Results
 
-Every figure in the first two tables comes from one `make check` run on a clean clone of commit 516ac22, 2026-12-20, on 8 cores. ota, output_stage, replica_sense and comparator are simulated from their extraction with the fingers of each array merged (build/merged), and switch_driver and bias from their schematics. The tracking figures use the test waveform 0.625 + 0.5 sin(2 pi 500 kHz t) V into 22 ohm with 20 pF, trim at mid-code 100. The run ended in SIGNOFF PASS for signoff/hilotrack_core.toml and SIGNOFF OPEN for signoff/hilotrack.toml, where model_agreement is the only failed row, because the model is not built yet.
+Every figure in the first three tables comes from one `make check` run on a clean clone of commit f17bee6, 2026-12-20, on 8 cores. ota, output_stage, replica_sense and comparator are simulated from their extraction with the fingers of each array merged (build/merged), and switch_driver and bias from their schematics. The tracking figures use the test waveform 0.625 + 0.5 sin(2 pi 500 kHz t) V into 22 ohm with 20 pF, trim at mid-code 100. The run ended in SIGNOFF PASS for signoff/hilotrack_core.toml and SIGNOFF PASS for signoff/hilotrack.toml. The datasheet (doc/datasheet.md) gives the same run as min, typ and max with the model's figures.
 
 | Row | Limit | typ | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|---|
 | Buck share of the load current (%) | at least 50 | 69.3 | 61.1 | 60.8 | 79.3 | 78.9 |
-| Tracking error, peak (mV) | at most 50 | 16.0 | 14.5 | 22.9 | 10.3 | 17.0 |
+| Tracking error, peak (mV) | at most 50 | 16.1 | 14.5 | 22.9 | 10.4 | 17.1 |
 | Efficiency (%) | at least 45 | 55.2 | 59.5 | 60.0 | 50.7 | 51.4 |
 | Average f_sw (MHz) | 0.5 to 2 | 1.0 | 1.0 | 1.0 | 1.5 | 1.5 |
-| 1-dB bandwidth, 22 ohm (MHz) | at least 10 | 27.8 | 26.6 | 16.7 | 47.0 | 29.6 |
-| 1-dB bandwidth on Magic's own extraction (MHz) | at least 10 | 27.7 | 26.6 | 16.7 | 46.9 | 29.5 |
-| Phase margin, 22 ohm (deg) | at least 50 | 101.4 | 111.5 | 99.5 | 105.0 | 94.6 |
-| Phase margin, 220 ohm (deg) | at least 50 | 77.2 | 84.8 | 78.6 | 80.4 | 65.5 |
+| Model against transistors, average f_sw (%) | at most 15 | 0 | 0 | 0 | 0 | 0 |
+| 1-dB bandwidth, 22 ohm (MHz) | at least 10 | 27.6 | 26.5 | 16.6 | 46.7 | 29.4 |
+| 1-dB bandwidth on Magic's own extraction (MHz) | at least 10 | 27.6 | 26.4 | 16.6 | 46.6 | 29.3 |
+| Phase margin, 22 ohm (deg) | at least 50 | 101.4 | 111.5 | 99.5 | 105.0 | 94.7 |
+| Phase margin, 220 ohm (deg) | at least 50 | 77.0 | 84.6 | 78.5 | 80.1 | 65.3 |
 | Bias start-up, worst case (us) | at most 5 | 0.11 | 0.13 | 0.13 | 0.09 | 0.10 |
-| Output ripple at f_sw (mV, stretch) | at most 10 | 7.4 | 6.4 | 11.5 | 4.1 | 7.9 |
+| Output ripple at f_sw (mV, stretch) | at most 10 | 7.4 | 6.4 | 11.6 | 4.1 | 7.9 |
+| LTE efficiency, model (%, stretch) | at least 50 | 47.5 | 50.0 | 50.2 | 44.6 | 45.2 |
 | Dead time, shorter transition (ns) | 3 to 6 | 4.1 | 4.9 | 5.1 | 3.3 | 3.5 |
 | Forced pulse (ns) | 40 to 60 | 49.1 | 57.6 | 56.5 | 41.7 | 41.4 |
 | Driver delay, cmp to lx (ns) | at most 25 | 5.9 | 6.7 | 7.5 | 4.6 | 5.2 |
-| Hold-time restart error (%) | at most 2 | 0.009 | 0.008 | 0.010 | 0.009 | 0.009 |
+| Hold-time restart error (%) | at most 2 | 0.009 | 0.009 | 0.010 | 0.010 | 0.009 |
+| t_hold (ns) | 10% inside the model's plateau | 823 | 983 | 1006 | 661 | 676 |
 
-The last four rows are the project's own, from the driver budget. The others are the specification's. The ripple row is a stretch row and is missed at slow_hot.
+The last five rows are the project's own, from the driver budget and the model's plateau analysis (runs/thold_sweep.txt, whose limits of 805 to 1091 ns at typ, 721 to 1150 and 718 to 1153 ns at the slow corners and 604 to 725 and 606 to 723 ns at the fast corners are held by the hold_time rows). The others are the specification's. The two stretch rows are missed, ripple at slow_hot and the LTE efficiency at every corner but slow_hot (doc/failures/lte-efficiency.md).
 
 | Row | Limit | Figure |
 |---|---|---|
-| Hysteresis band within 25% of 11.2 mA, 20 mismatch samples at slow_cold | 19 of 20 | 20 of 20, band 10.61 to 11.51 mA |
+| Hysteresis band within 25% of 11.2 mA, 20 mismatch samples at slow_cold | 19 of 20 | 20 of 20 |
 | Quiescent supply current, typ, no load, 0.625 V input | at most 16 mA | 5.04 mA |
-| Switching on a 250 kHz envelope, typ | 0.5 to 2 MHz | 1.0 MHz, error 8.9 mV, efficiency 55.3% |
+| Switching on a 250 kHz envelope, typ | 0.5 to 2 MHz | 1.0 MHz |
 | Forced pulse at 3.6 V, slow_hot | 40 to 60 ns | 58.3 ns |
 | Forced pulse at 3.0 V, fast_cold | 40 to 60 ns | 40.9 ns |
-| Output offset, mean and 3 sigma of 20 samples at typ | within 10 mV | -7.5 to 8.9 mV |
-| Class-AB idle current, 20 samples at typ | 2.2 to 2.75 mA | 2.21 to 2.71 mA |
-| Dead time, 20 samples at fast_cold | 3 to 6 ns | 3.24 to 3.35 ns |
-| Model against transistors, average f_sw | at most 15% | not built |
-| Efficiency on an LTE envelope, model (stretch) | at least 50% | not built |
+| Output offset, mean and 3 sigma of 20 samples at typ | within 10 mV | -8.6 to 9.7 mV |
+| Class-AB idle current, 20 samples at typ | 2.2 to 2.75 mA | 2.28 to 2.73 mA |
+| Dead time, 20 samples at fast_cold | 3 to 6 ns | 3.27 to 3.35 ns |
 
-The last six rows above the model are the project's own. The idle current holds its row with 10 uA to spare at the lowest sample (doc/failures/class-ab-idle-spread.md).
+The last six rows are the project's own. The power_down bench runs four cases at each corner: en falling at the peak inductor current on the test waveform with the 22 ohm load (case 1), en falling at the upper and lower band edges with no load (cases 2 and 3), and en rising with no load (case 4). Its rows are the project's own, from the enable and power-down plan:
 
-The drawn core changes little against its schematic. Extracted figures are from the run above and schematic figures from `signoff sim signoff/hilotrack.toml BENCH --corner NAME --schematic` on the same circuits (commit a390477):
+| Row | Limit | Figure over the corners and cases |
+|---|---|---|
+| Lowest out | at least -0.3 V | -0.018 V |
+| Highest out, below vdd | at least -0.3 V | 0.75 V below vdd |
+| Supply current left 300 ns after active falls, cases 1 to 3 | at most 0.1 mA | 0.008 to 0.020 mA |
+| en falling to active falling, cases 1 to 3 | at most 6 us | 0.39 to 2.63 us |
+| Inductor current under 1 mA to active falling, cases 1 to 3 | 0 to 2000 ns | 255 to 939 ns |
+| Gate drive of either power switch after the rectifier phase, cases 1 to 3 | at most 0.6 V | 1.1 mV or less |
+| Gate drive of either power switch from en rising to ready, case 4 | at most 0.6 V | 0.7 mV or less |
+
+Three faults are planted as patches under tests/faults/ and caught by signoff's faults check in the run above: the bias without its start-up device (caught by startup), the hold-timer resistor at half its length (t_hold 417 ns at typ, caught by hold_time_typ), and the NMOS-off sense taken ahead of its delay in the dead-time interlock (0.65 to 1.21 ns from gn off to gp on over the corners, caught by dead_time). The core's configuration carries the layout fault, the replica drains strapped to out, which LVS catches.
+
+The drawn core changes little against its schematic. Schematic figures are from `signoff sim signoff/hilotrack.toml BENCH --corner ... --samples 0 --schematic` on commit 1a39c9f, whose circuits are those of the run above:
 
 | Figure | Schematic | Extracted |
 |---|---|---|
-| 1-dB bandwidth, slow_hot (MHz) | 15.5 | 16.7 |
-| Phase margin at 220 ohm, fast_hot (deg) | 79.3 | 65.5 |
-| Phase margin at 220 ohm, typ (deg) | 94.6 | 77.2 |
-| Output offset, mean and 3 sigma at typ (mV) | -8.9 to 7.8 | -7.5 to 8.9 |
-| Class-AB idle current, 20 samples at typ (mA) | 2.30 to 2.63 | 2.21 to 2.71 |
+| 1-dB bandwidth, slow_hot to fast_cold (MHz) | 15.5 to 40.8 | 16.6 to 46.7 |
+| Phase margin, lowest of both loads and every corner (deg) | 79.3 | 65.3 |
+| Tracking error at typ (mV) | 17.3 | 16.1 |
+| Efficiency at typ (%) | 55.3 | 55.2 |
+| Ripple at typ (mV) | 8.2 | 7.4 |
 
 The crossings of process, supply, temperature and passives that the locked corners leave out are run by `make crossed-corners` on the extracted core (runs/crossed_corners.txt, 36 runs at seven crossings). Every row holds there except the forced pulse at ss, 3.0 V, 85 C with bcs passives, 39.78 ns against 40 ns, which is listed in signoff/pending.
 
@@ -86,23 +99,28 @@ The flow also needs ngspice 45, Magic and netgen (which signoff runs), the IHP S
 | `make hysteresis-corners` | hysteresis bench at the five corners without mismatch | runs/hysteresis_corners.txt |
 | `make crossed-corners` | each block's shortest bench at seven crossings of process, supply, temperature and passives, outside CI | runs/crossed_corners.txt |
 | `make sizing` | gm/ID and inverter-chain delay tables from the kit | sizing/tables/ |
+| `make thold-sweep` | the model at each corner with t_hold moved 10% each way, and the edges of its f_sw plateau | runs/thold_sweep.txt |
+| `make lte-piece` | the model and the whole circuit at typ on 20 us of the LTE envelope | runs/lte_piece.txt |
 
 ## CI time
 
-`.ci/run` took 32 minutes of wall time on 8 cores in the run above. The core configuration takes about 2 minutes, and the whole-circuit spec check 29 minutes (1762 s), with the bias fault adding 70 s. signoff starts the runs in the order of the rows, so the quiescent run and the 250 kHz tracking run start only after the 20 hysteresis samples, at 914 and 990 s, and end the check at 1749 s. Analysis time of the runs, as `make check` prints it:
+`.ci/run` took 53 minutes of wall time on 8 cores in the run above, against the 30 minutes that CI aims at. The core configuration takes about 2 minutes, the whole-circuit spec check 47 minutes (2810 s) and its three faults 5 minutes (311 s). Analysis time of the runs of the spec check, as `make check` prints it:
 
 | Runs | Count | Analysis time of one run (s) | Sum (s) |
 |---|---|---|---|
-| tracking, five corners and the 250 kHz case | 6 | 758 to 1059 | 5486 |
-| hysteresis, 20 samples | 20 | 113 to 175 | 2932 |
-| hold, seven cases | 7 | 96 to 165 | 906 |
-| quiescent | 1 | 726 | 726 |
-| dead_time, 20 samples | 20 | 21 to 33 | 536 |
-| linear_dc, 20 samples | 20 | 5 to 7 | 125 |
-| closed_loop, loop_gain and startup, both configurations | 25 | 1 to 16 | 109 |
-| total | | | 10,820 |
+| tracking, five corners and the 250 kHz case | 6 | 683 to 949 | 4796 |
+| model, block benches and one tracking run at each corner | 25 | 5 to 849 | 5546 |
+| power_down, four cases at each corner | 20 | 139 to 265 | 3665 |
+| hysteresis, 20 samples | 20 | 120 to 148 | 2641 |
+| lte, block benches at each corner | 20 | 5 to 165 | 1930 |
+| hold, seven cases | 7 | 99 to 167 | 898 |
+| quiescent | 1 | 756 | 756 |
+| dead_time, 20 samples | 20 | 25 to 32 | 585 |
+| linear_dc, 20 samples | 20 | 4 to 7 | 106 |
+| closed_loop, loop_gain and startup | 20 | 1 to 5 | 63 |
+| total | | | 20,986 |
 
-A second clean-clone run of commit 22b0146, with the same circuits and the same figures, took 25 minutes, with tracking runs of 535 to 742 s and 8,518 s of analysis in all, so the times move by a third with the load on the machine. The next work adds five tracking runs inside the model bench, the power-down runs and two faults. At the tracking times above that adds about 4,800 s of tracking, and we allow 1,000 s for the power-down runs and for the faults, which rerun short benches. The power_down bench alone takes 3,011 s of analysis at the five corners (20 runs of 92 to 278 s, on a machine shared with other runs), about 2,000 s more than allowed, which the totals below leave out. The total comes to about 16,600 s, or 35 minutes on 8 cores even with no idle core, which does not fit in 30 minutes. The plan fits only with one tracking run under 300 s (the 5-minute budget of finding F8). The eleven tracking runs would then take about 3,300 s and the total about 9,600 s, near 20 minutes. The tracking run's time is therefore listed in signoff/pending as tracking_cpu, with what was tried in doc/design_review.rst (G2).
+The eleven tracking runs take 10,000 s of the 21,000, so a tracking run under 300 s (the 5-minute budget of finding F8) would bring the spec check near 30 minutes. The tracking run's time is listed in signoff/pending as tracking_cpu, with what was tried in doc/design_review.rst (G2). The model and lte benches run their block benches for themselves, because benches share no results, and the lte bench also simulates 1 ms of the envelope in Python twice at each corner, once for its figures and once for its error, which ngspice's analysis time does not count.
 
 ## Configurations
 

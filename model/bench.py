@@ -71,7 +71,7 @@ def deck_text(bench, header, netlist, leaves, replace=()):
 
 
 def simulate(name, bench, settings, replace=()):
-    """Runs one deck in its own folder and returns the values it printed."""
+    """Runs one deck in its own folder and returns its log."""
     folder = settings["folder"] / name
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "run.sp").write_text(deck_text(bench, settings["header"], settings["netlist"], settings["leaves"], replace))
@@ -146,10 +146,10 @@ def parameters(settings):
 
 # FIGURES
 
-def model_figures(params, time, env, start, stop, envelope_hz=None):
+def model_figures(params, time, env, start, stop, error_from, envelope_hz=None):
     wave = model.simulate(params, time, env)
     figures = {
-        "error_mv": tracking_figures.tracking_error_mv(time, wave["v(out)"], env, start),
+        "error_mv": tracking_figures.tracking_error_mv(time, wave["v(out)"], env, error_from),
         "efficiency_pct": tracking_figures.efficiency_pct(time, wave["v(out)"], wave["i(vdd)"], params.vdd, model.RLOAD, start, stop),
         "fsw_mhz": tracking_figures.switching_frequency_mhz(time, wave["v(lx)"], params.vdd, start, stop),
         "share_pct": tracking_figures.share_pct(time, wave["i(vil)"], wave["v(out)"], model.RLOAD, start, stop),
@@ -176,8 +176,7 @@ def show(figures, suffix=""):
 def tracking(settings):
     params, noise_density = parameters(settings)
     time, env = model.test_waveform()
-    predicted = model_figures(params, time, env, tracking_figures.WINDOW[0], tracking_figures.WINDOW[1], tracking_figures.ENVELOPE_HZ)
-    predicted["error_mv"] = tracking_figures.tracking_error_mv(time, model.simulate(params, time, env)["v(out)"], env)
+    predicted = model_figures(params, time, env, *tracking_figures.WINDOW, tracking_figures.ERROR_FROM, tracking_figures.ENVELOPE_HZ)
 
     simulate("tracking", "benches/tracking.sp", settings)
     measured = tracking_figures.figures(settings["folder"] / "tracking" / "tracking.dat", settings["vdd"], model.RLOAD)
@@ -240,8 +239,7 @@ def lte(settings):
     import lte_envelope
     params, _ = parameters(settings)
     time, env = lte_envelope.envelope(LTE_SETTLE + LTE_RECORD, model.TIME_STEP)
-    figures = model_figures(params, time, env, LTE_SETTLE, time[-1])
-    figures["error_mv"] = tracking_figures.tracking_error_mv(time, model.simulate(params, time, env)["v(out)"], env, LTE_SETTLE)
+    figures = model_figures(params, time, env, LTE_SETTLE, time[-1], LTE_SETTLE)
     show(figures)
     print(f"record_us = {1e6 * (time[-1] - LTE_SETTLE):.6g}")
 
@@ -259,8 +257,7 @@ def lte_piece(settings):
     params, _ = parameters(settings)
     time, env, piece_time, piece_env = piece_envelope()
     stop = PIECE_START + PIECE_LENGTH
-    predicted = model_figures(params, time, env, PIECE_START, stop)
-    predicted["error_mv"] = tracking_figures.tracking_error_mv(time, model.simulate(params, time, env)["v(out)"], env, PIECE_START)
+    predicted = model_figures(params, time, env, PIECE_START, stop, PIECE_START)
 
     folder = settings["folder"] / "lte_piece"
     folder.mkdir(parents=True, exist_ok=True)

@@ -120,7 +120,7 @@ The flow also needs ngspice 45, Magic and netgen (which signoff runs), the IHP S
 | closed_loop, loop_gain and startup | 20 | 1 to 5 | 63 |
 | total | | | 20,986 |
 
-The eleven tracking runs take 10,000 s of the 21,000, so a tracking run under 300 s (the 5-minute budget of finding F8) would bring the spec check near 30 minutes. The tracking run's time is listed in signoff/pending as tracking_cpu, with what was tried in doc/design_review.rst (G2). The model and lte benches run their block benches for themselves, because benches share no results, and the lte bench also simulates 1 ms of the envelope in Python twice at each corner, once for its figures and once for its error, which ngspice's analysis time does not count.
+The eleven tracking runs take 10,000 s of the 21,000, so a tracking run under 300 s (the 5-minute budget of finding F8) would bring the spec check near 30 minutes. The tracking run's time is listed in signoff/pending as tracking_cpu, with what was tried in doc/design_review.rst (G2). The model and lte benches run their block benches for themselves, because benches share no results, and the lte bench also simulates 1 ms of the envelope in Python at each corner, which ngspice's analysis time does not count.
 
 ## Configurations
 

@@ -1,4 +1,5 @@
-closed-loop response of the linear stage into 22 ohm
+closed-loop response of the linear stage into 22 ohm unless rload is set
+.param rload=22
 
 * SUPPLY AND BIAS
 Vdd vdd 0 {vdd}
@@ -17,7 +18,7 @@ XLIN env out fb gp gn dp dn active ib_ota ib_out vdd 0 linear_stage
 XREP dp dn out sense sref active ib_rep vdd 0 replica_sense
 
 * LOAD RETURNED TO 1.25 V
-Rl out ret 22
+Rl out ret {rload}
 Vret ret 0 1.25
 Cl out 0 20p
 

@@ -1,4 +1,4 @@
-loop gain of the linear stage, broken at fb
+loop gain of the linear stage, broken at fb by voltage and current injection
 .param rload=22
 
 * SUPPLY AND BIAS
@@ -12,11 +12,15 @@ XLOAD3 ib_drv ib_drv vdd vdd sg13_hv_pmos w=8u l=2u ng=1
 Venv envs 0 0.625
 Rsrc envs env 50
 
-* LINEAR STAGE, LOOP OPEN AT THE OTA INPUT
+* LINEAR STAGE, LOOP BROKEN AT THE OTA INPUT
+* Near crossover the divider with its feed-forward capacitor and the input pair's gate are
+* both kilohms, so one injection alone reads the margin high. Vinj and Iinj take turns
+* (Middlebrook), and T = (Tv Ti - 1)/(Tv + Ti + 2).
 XOTA env inn gp gn active ib_ota vdd 0 ota
 XOUT gp gn out fb dp dn active ib_out vdd 0 output_stage
 XREP dp dn out sense sref active ib_rep vdd 0 replica_sense
-Vinj fb inn dc 0 ac 1
+Vinj inn fb dc 0 ac 1
+Iinj 0 inn dc 0 ac 0
 
 * LOAD RETURNED TO 1.25 V
 Rl out ret {rload}
@@ -26,17 +30,59 @@ Cl out 0 20p
 .control
 op
 print v(out) v(gp) v(gn) v(fb) i(vdd)
+
+* VOLTAGE INJECTION
 ac dec 40 1k 2g
-let t = -v(fb)/v(inn)
+let tv = -v(fb)/v(inn)
+
+* CURRENT INJECTION
+* i(vinj) flows on into the divider side, the rest into the OTA input.
+alter @vinj[acmag] = 0
+alter @iinj[acmag] = 1
+ac dec 40 1k 2g
+let iy = i(vinj)
+let ti = iy/(1 - iy)
+let t = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
 let tdb = db(t)
 let tph = 180*cph(t)/pi
-meas ac ugf when tdb=0
 meas ac a0 find tdb at=1k
-let ph_at = tph
-meas ac phu find tph when tdb=0
+meas ac ugf when tdb=0 fall=last
+meas ac phu find tph when tdb=0 fall=last
 let ugf_mhz = ugf/1e6
 let pm_deg = 180 + phu
-print a0 ugf_mhz pm_deg
+
+* SINGLE INJECTION, FOR COMPARISON
+let tvdb = db(ac1.tv)
+let tvph = 180*cph(ac1.tv)/pi
+meas ac ugf_v when tvdb=0 fall=last
+meas ac phu_v find tvph when tvdb=0 fall=last
+let pm_single_deg = 180 + phu_v
+
+* CLOSED-LOOP PEAKING THAT T PREDICTS
+let tcl = db(t/(1 + t))
+meas ac tcl0 find tcl at=1k
+meas ac tclmax max tcl
+let peak_predicted_db = tclmax - tcl0
+print a0 ugf_mhz pm_deg pm_single_deg peak_predicted_db
+
+* NO LOAD, 20 PF ALONE
+alter rl resistance = 1e12
+alter @vinj[acmag] = 1
+alter @iinj[acmag] = 0
+ac dec 40 1k 2g
+let tv0 = -v(fb)/v(inn)
+alter @vinj[acmag] = 0
+alter @iinj[acmag] = 1
+ac dec 40 1k 2g
+let iy0 = i(vinj)
+let ti0 = iy0/(1 - iy0)
+let t0 = (ac3.tv0*ti0 - 1)/(ac3.tv0 + ti0 + 2)
+let t0db = db(t0)
+let t0ph = 180*cph(t0)/pi
+meas ac ugf0 when t0db=0 fall=last
+meas ac phu0 find t0ph when t0db=0 fall=last
+let pm_noload_deg = 180 + phu0
+print pm_noload_deg
 rusage time
 .endc
 .end

@@ -82,7 +82,7 @@ transistor runs.
      - moderate
      - Compensation set from the 220 ohm loop. A feed-forward capacitor across the
        upper divider resistor cancels the pole of the OTA input.
-     - loop_gain at 22 and 220 ohm at every corner.
+     - loop_gain at 22 and 220 ohm at every corner, with two injections since H1.
    * - F8
      - Ten tracking runs of up to 10 minutes each do not fit CI.
      - moderate
@@ -201,7 +201,7 @@ transistor runs.
      - Output PMOS halved to 1.2 mm at the same idle current, so its gate, which sets
        the crossover into 22 ohm, carries half the capacitance. On the extracted core the
        margin at 220 ohm then fell to 45 deg at fast_hot, and the Miller capacitors went
-       to 0.38 pF (doc/failures/extracted-phase-margin.md).
+       to 0.38 pF (doc/failures/extracted-phase-margin.md). H1 later reset the compensation.
      - closed_loop and loop_gain in both configurations at all five corners.
    * - G6
      - The tracking error at typ is set by the class-AB crossover.
@@ -227,3 +227,61 @@ transistor runs.
      - Peak-current case with the load, both band edges and en rising with no load.
      - power_down bench, cases 1 to 4, with rows on out, the residual current, the
        active fall time and the gate drive of both switches.
+   * - H1
+     - The loop-gain bench broke the loop with one voltage source at fb, where both sides
+       are kilohms near crossover, and read the margin at 220 ohm 30 to 40 degrees high.
+       The true margin was 31 to 42 degrees at 220 ohm and 15 to 25 degrees with the
+       20 pF alone, and the closed loop peaked by up to 5.7 dB.
+     - serious
+     - loop_gain injects a voltage and a current at the same break (Middlebrook). The
+       idle current went from 2.5 to 4.1 mA, the Miller capacitors from 0.38 to 0.86 pF
+       and their zero resistors from 3.1 to 2.1 kohm
+       (doc/failures/single-injection-phase-margin.md).
+     - phase_margin at 22 and 220 ohm with two injections, peaking_220 in both
+       configurations and phase_margin_no_load, at every corner on the extracted core.
+       The README compares the predicted and measured peaks.
+   * - H2
+     - With 1 nH and 0.1 ohm on each pin, chip vss rings by about 0.3 V at each lx edge
+       and the error at the PA reaches 146 mV for about 1 ns.
+     - serious
+     - Power switches and their last driver stages on pins of their own, the sense
+       chain on the analog ground, decoupling, and a package model in the benches.
+     - Not built. Later work on the power pins and the package model.
+   * - H3
+     - The replica drains leave out at both ends of the output range, so the lower trip
+       point moves 10% and the PMOS ratio falls to 0.75 at +50 mA.
+     - serious
+     - Drain regulation over 0.25 to 2.25 V at 3.0 V on both sides.
+     - Not built. Later work on the sense chain, with hysteresis runs at env 0.125 and
+       1.125 V at slow_cold.
+   * - H4
+     - The band reads 12.99 mA at fast_cold, 16% above 11.2 mA against the plan's 10%,
+       and the I_h reference is not drawn from the I_h unit.
+     - moderate
+     - The reference drawn from the same unit, and the rest of the rise found.
+     - Not built. Later work on the sense chain, with a row on the band at five corners
+       on the drawn comparator.
+   * - H5
+     - The power NMOS drain junction conducts in every dead time, 0.3 to 0.8 mA into the
+       substrate beside the sense chain, and the switches are not drawn.
+     - moderate
+     - Draw the switches and their last driver stages with guard rings, away from the
+       sense chain, and simulate their extraction.
+     - Not built. Later work on drawing the driver.
+   * - H6
+     - 50% on the LTE envelope is out of reach at 3.6 V with 56 uH and 17.6 ohm.
+     - moderate
+     - None inside the specification.
+     - The lte_efficiency row's out_of_reach records. The model's ceiling figure is later
+       work.
+   * - H7
+     - The tracking error on the LTE envelope is set by the bandwidth, 62 mV peak on a
+       20 us piece at typ.
+     - moderate
+     - Sets the bandwidth goals of the second range.
+     - Not built. The second range's rows.
+   * - H8
+     - The drawn comparator has no row in the core configuration.
+     - moderate
+     - A row on the drawn comparator.
+     - Not built. Later work on the sense chain, with the band row at five corners.

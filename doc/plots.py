@@ -33,6 +33,7 @@ EFFICIENCY = "tracking.efficiency_pct"
 SWITCHING_FREQUENCY = "tracking.fsw_mhz"
 LTE_EFFICIENCY = "lte.efficiency_pct"
 CLOSED_LOOP_COLUMNS = ("frequency", "gain")
+CLOSED_LOOP_LOADS = (("22 ohm", ""), ("220 ohm", "_rload_220"))
 
 
 @dataclasses.dataclass
@@ -41,26 +42,28 @@ class Run:
     blocks: list
     corners: list
     rows: list
+    made: str = ""
 
     @property
     def name(self):
         try:
-            return str(self.folder.resolve().relative_to(ROOT))
+            folder = str(self.folder.resolve().relative_to(ROOT))
         except ValueError:
-            return str(self.folder)
+            folder = str(self.folder)
+        return f"{folder} ({self.made})" if self.made else folder
 
     @property
     def spec(self):
         return self.folder / "spec"
 
 
-def load_run(folder, config=CONFIG):
+def load_run(folder, config=CONFIG, made=""):
     folder = Path(folder)
     if not (folder / "spec").is_dir():
         raise FileNotFoundError(f"{folder / 'spec'}: no such folder, so {folder} is not a signoff run folder")
     settings = tomllib.loads(Path(config).read_text())
     limits = tomllib.loads((ROOT / settings["include"]).read_text())
-    return Run(folder, settings["library"]["cells"], [corner["name"] for corner in limits["corner"]], limits["spec"])
+    return Run(folder, settings["library"]["cells"], [corner["name"] for corner in limits["corner"]], limits["spec"], made)
 
 
 # VALUES.CSV
@@ -222,18 +225,22 @@ def closed_loop(run):
     if not corners:
         raise FileNotFoundError(f"{folder}: no folder of any corner {', '.join(run.corners)}")
 
-    figure, axis = new_figure()
-    for corner in corners:
-        frequency, gain = read_closed_loop(folder / corner / "closed_loop.dat")
-        axis.semilogx(frequency / 1e6, gain, label=corner, linewidth=0.9)
-    axis.set_xlabel("frequency (MHz)", fontsize=8)
-    axis.set_ylabel("out / source (dB)", fontsize=8)
-    axis.tick_params(labelsize=7)
-    axis.grid(True, which="both", linewidth=0.3)
-    axis.legend(fontsize=7, loc="lower left")
-    axis.set_title("Closed-loop response of the linear stage into 22 ohm", fontsize=9)
-    paths = [folder / corner / "cells.spice" for corner in corners]
-    caption(figure, f"Run {run.name}, spec/closed_loop/CORNER/closed_loop.dat. {same_netlists(paths, run.blocks)}.")
+    figure, axes = new_figure(1, 2, sharey=True)
+    paths = []
+    for axis, (load, suffix) in zip(axes, CLOSED_LOOP_LOADS):
+        for corner in corners:
+            frequency, gain = read_closed_loop(folder / f"{corner}{suffix}" / "closed_loop.dat")
+            axis.semilogx(frequency / 1e6, gain, label=corner, linewidth=0.9)
+            paths.append(folder / f"{corner}{suffix}" / "cells.spice")
+        axis.set_xlabel("frequency (MHz)", fontsize=8)
+        axis.set_title(f"into {load}", fontsize=8)
+        axis.tick_params(labelsize=7)
+        axis.grid(True, which="both", linewidth=0.3)
+    axes[0].set_ylabel("out / source (dB)", fontsize=8)
+    axes[0].legend(fontsize=6, loc="lower left")
+    figure.suptitle("Closed-loop response of the linear stage", fontsize=9)
+    caption(figure, f"Run {run.name}, spec/closed_loop/CORNER and CORNER_rload_220, closed_loop.dat. "
+                    f"{same_netlists(paths, run.blocks)}.")
     return figure
 
 
@@ -275,10 +282,11 @@ def main(arguments=None):
     parser.add_argument("--out", help="folder for the PNGs (default RUN/plots)")
     parser.add_argument("--config", default=str(CONFIG), help="configuration the run was made with")
     parser.add_argument("--only", action="append", choices=list(PLOTS), help="draw this plot alone (may repeat)")
+    parser.add_argument("--made", default="", help="how the run was made, for the captions (commit and date)")
     options = parser.parse_args(arguments)
 
     try:
-        run = load_run(options.run, options.config)
+        run = load_run(options.run, options.config, options.made)
     except (OSError, ValueError, LookupError) as error:
         parser.error(str(error))
     output = Path(options.out) if options.out else run.folder / "plots"

@@ -53,11 +53,12 @@ def fake_run(folder, lte=False, cells=MIXED_CELLS):
     # closed-loop response, one pole
     frequency = np.logspace(4, 9, 26)
     for index, corner in enumerate(CORNERS):
-        gain = 20 * np.log10(2 / np.abs(1 + 1j * frequency / (20e6 + 5e6 * index)))
-        (spec / "closed_loop" / corner).mkdir(parents=True)
-        (spec / "closed_loop" / corner / "cells.spice").write_text(cells)
-        np.savetxt(spec / "closed_loop" / corner / "closed_loop.dat", np.column_stack([frequency, gain]),
-                   header="frequency gain", comments="")
+        for suffix, pole_hz in (("", 20e6 + 5e6 * index), ("_rload_220", 60e6 + 5e6 * index)):
+            gain = 20 * np.log10(2 / np.abs(1 + 1j * frequency / pole_hz))
+            (spec / "closed_loop" / f"{corner}{suffix}").mkdir(parents=True)
+            (spec / "closed_loop" / f"{corner}{suffix}" / "cells.spice").write_text(cells)
+            np.savetxt(spec / "closed_loop" / f"{corner}{suffix}" / "closed_loop.dat", np.column_stack([frequency, gain]),
+                       header="frequency gain", comments="")
     return plots.load_run(folder)
 
 
@@ -135,6 +136,32 @@ def test_schematic_run_says_so(tmp_path):
     text = caption_of(plots.closed_loop(run))
     assert "ota from the schematic" in text
     assert "extracted" not in text
+
+
+def test_closed_loop_panels_follow_the_load(tmp_path):
+    run = fake_run(tmp_path / "run")
+    figure = plots.closed_loop(run)
+    light, heavy = figure.axes[1].lines[0], figure.axes[0].lines[0]
+    assert "220" in figure.axes[1].get_title() and "22 ohm" in figure.axes[0].get_title()
+    frequency = light.get_xdata()
+    at_40mhz = np.argmin(np.abs(frequency - 40))
+    assert light.get_ydata()[at_40mhz] > heavy.get_ydata()[at_40mhz] + 3
+
+
+def test_caption_names_how_the_run_was_made(tmp_path):
+    folder = tmp_path / "run"
+    fake_run(folder)
+    run = plots.load_run(folder, made="clean clone of commit 0123abc, 2026-12-21")
+    text = caption_of(plots.closed_loop(run)).replace("\n", " ")
+    assert "commit 0123abc, 2026-12-21" in text
+
+
+def test_missing_light_load_response_names_its_path(tmp_path):
+    run = fake_run(tmp_path / "run")
+    path = run.spec / "closed_loop" / "fast_cold_rload_220" / "closed_loop.dat"
+    path.unlink()
+    with pytest.raises(FileNotFoundError, match=re.escape(str(path))):
+        plots.closed_loop(run)
 
 
 def test_lte_caption_says_model(tmp_path):

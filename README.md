@@ -127,7 +127,7 @@ The eleven tracking runs take 10,000 s of the 21,000, so a tracking run under 30
 | File | Kind | What it judges |
 |---|---|---|
 | signoff/hilotrack.toml | models | every locked row of the whole circuit at the five corners, the project's own rows and the bias fault. ota, output_stage, replica_sense and comparator are simulated from build/merged |
-| signoff/hilotrack_core.toml | analog | DRC and LVS of the four drawn cells, the 1-dB bandwidth on Magic's own extraction at the five corners, and the layout fault |
+| signoff/hilotrack_core.toml | analog | DRC and LVS of the four drawn cells, the 1-dB bandwidth and the peaking at 220 ohm on Magic's own extraction at the five corners, and the layout fault |
 
 Magic extracts one transistor per finger (895 in the four cells, against 94 in the schematics). layout/merge.py writes identical fingers back as one device with m copies, which keeps every capacitor and leaves 189 transistors, and signoff accepts these netlists through its `extracted` key. The bandwidth row of the core configuration is judged on Magic's own netlists.
 
@@ -136,7 +136,7 @@ Magic extracts one transistor per finger (895 in the four cells, against 94 in t
 | Block | File | Contents |
 |---|---|---|
 | ota | circuits/ota.spice | PMOS-input folded cascode, 650 uA tail into a 320/0.9 um pair, 92 uA folded branches, floating class-AB copy in the summing branch |
-| output_stage | circuits/output_stage.spice | 1.2 mm PMOS and 0.6 mm NMOS output devices in 200 fingers each, with one finger of each (the replicas) brought out as dp and dn, translinear class-AB control for 2.5 mA idle, 0.38 pF Miller capacitors, 8k/8k divider with a 0.38 pF feed-forward capacitor |
+| output_stage | circuits/output_stage.spice | 1.2 mm PMOS and 0.6 mm NMOS output devices in 200 fingers each, with one finger of each (the replicas) brought out as dp and dn, translinear class-AB control for 4.1 mA idle, 0.86 pF Miller capacitors with 2.1 kohm zero resistors, 8k/8k divider with a 0.38 pF feed-forward capacitor |
 | replica_sense | circuits/replica_sense.spice | replica drains held at out by matched diode-cascode pairs, 1 kohm to vss on each side |
 | comparator | circuits/comparator.spice | PMOS pair with a cross-coupled load at 0.8 of its diodes, I_h = (6 + code) x 2.8 uA steered into sense or sref by cmp |
 | switch_driver | circuits/switch_driver.spice | hold timer (t_hold 820 ns at typ) with restart on every output edge, forced pulse timed by an rppd and cap_cmim ramp against vdd/2, dead-time interlock, tapered chains, 8.4 mm PMOS and 2.0 mm NMOS switches, power-down sequence with one-shot rectifiers, zero-current detection and an 8 us timer |
@@ -164,8 +164,8 @@ The picture is made by layout/picture.py (`make picture`) from the GDS of `make 
 |---|---|---|
 | tracking | benches/tracking.sp with benches/tracking_figures.py | error_mv, efficiency_pct, fsw_mhz, share_pct, ripple_mv; fenv sets the envelope and tmax the step ceiling |
 | hysteresis | benches/hysteresis.sp | band_ma, band_ok |
-| closed_loop | benches/closed_loop.sp | bw1db_mhz, and the gain in dB against frequency in closed_loop.dat |
-| loop_gain | benches/loop_gain.sp | pm_deg, ugf_mhz at 22 and 220 ohm |
+| closed_loop | benches/closed_loop.sp | bw1db_mhz and peaking_db into rload (22 ohm unless set), and the gain in dB against frequency in closed_loop.dat |
+| loop_gain | benches/loop_gain.sp | pm_deg and ugf_mhz into rload by voltage and current injection, pm_noload_deg with the 20 pF alone, pm_single_deg from the voltage injection alone, peak_predicted_db of the closed loop |
 | quiescent | benches/quiescent.sp | idd_ma |
 | startup | benches/startup.sp | time_us for an enable step, 10 us and 1 ms supply ramps and a zero-current operating point |
 | hold | benches/hold.sp | thold_ns, pulse_ns, spacing_ns, restart_error_pct, dead_time_ns, delay_ns |

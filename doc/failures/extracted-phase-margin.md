@@ -42,3 +42,5 @@ The extracted core keeps its post-layout models, so the compensation was set on 
 | fast_hot | 45.3 | 58.3 | 19.9 |
 
 The bandwidth at slow_hot falls from 15.6 to 13.1 MHz, still 31% above the 10 MHz limit.
+
+Every margin in this note came from the single-injection bench, which read 30 to 40 degrees high at 220 ohm. The two-injection bench and the compensation that replaced this one are in single-injection-phase-margin.md.

@@ -40,7 +40,7 @@ XRZN cn gn vss rppd w=1e-6 l=8e-6 b=0
 * FEEDBACK DIVIDER
 XRF1 out fb vss rppd w=3e-6 l=90e-6 b=0                           ; 8 kohm, gain of 2, 3 um wide for matching
 XRF2 fb vss vss rppd w=3e-6 l=90e-6 b=0
-XCFF out fb cap_cmim w=16e-6 l=16e-6                              ; 0.38 pF, cancels the OTA input pole
+XCFF out fb cap_cmim w=16e-6 l=16e-6                              ; 0.38 pF, 0.73 pF cut the slow_hot bandwidth by a third
 
 * DISABLE
 XMENB enb en vss vss sg13_hv_nmos w=1u l=0.45u ng=1

@@ -74,8 +74,9 @@ transistor runs.
      - The quiescent budget left out the ripple that the linear stage sources at idle.
      - moderate
      - Budget the ripple term, about a quarter of the band.
-     - quiescent bench: 5.67 mA at typ. The block split in the README shows 1.8 mA of
-       idle ripple sourced by the linear stage, against 1.4 mA budgeted.
+     - quiescent bench: 5.67 mA at typ in the first whole circuit, of which 1.8 mA was
+       idle ripple sourced by the linear stage, against 1.4 mA budgeted. 6.49 mA at typ
+       with the 4.1 mA class-AB idle current of H1 (commit 89112bc).
    * - F7
      - At 220 ohm the output-stage gain rises ten times and the margin was 0 to 9 degrees
        above the limit.
@@ -108,9 +109,9 @@ transistor runs.
      - moderate
      - I_h trimmed 4% under the nominal 2 N I_h, so the spread is centred on 11.2 mA.
        The band stays 2 N I_h, so no other resistor enters.
-     - ``make hysteresis-corners`` on the extracted core: 10.67 mA (slow_hot) to
-       12.99 mA (fast_cold), all five corners within 16% of 11.2 mA against the row's
-       25%. At typ the band reads 11.70 mA, against 11.18 mA on the schematic before the
+     - ``make hysteresis-corners`` on the extracted core: 10.71 mA (slow_hot) to
+       13.01 mA (fast_cold), all five corners within 16% of 11.2 mA against the row's
+       25%. At typ the band reads 11.73 mA, against 11.18 mA on the schematic before the
        core was drawn; the cause of the 5% rise is not analysed yet.
    * - R3
      - The comparator's load mismatch moves one trip point, so the band width itself
@@ -142,11 +143,12 @@ transistor runs.
        the project's own hold the pulse at the high supply with wcs and at the low
        supply with bcs.
      - ``make crossed-corners`` on the extracted core, 36 runs at seven crossings
-       (runs/crossed_corners.txt): bandwidth 17.5 MHz and phase margin 62.4 deg at
-       worst, band 9.89 to 13.99 mA against 8.4 to 14.0 mA, dead time 3.45 to 4.99 ns,
-       start-up 0.12 us at most. The forced pulse reads 40.3 to 59.0 ns except at ss,
-       3.0 V, 85 C with bcs passives, where it is 39.78 ns. That miss is listed in
-       signoff/pending as forced_pulse_crossed.
+       (runs/crossed_corners.txt, commit 89112bc): bandwidth 13.4 MHz and two-injection
+       phase margin 59.7 deg at worst, band 9.92 to 14.02 mA against 8.4 to 14.0 mA,
+       dead time 3.45 to 4.99 ns, start-up 0.12 us at most. The forced pulse reads 40.3 to 59.0 ns except at ss,
+       3.0 V, 85 C with bcs passives, where it is 39.79 ns, and the band misses by
+       0.017 mA at ss, 3.0 V, -40 C with bcs passives. Both misses are listed in
+       signoff/pending (forced_pulse_crossed, hysteresis_band_crossed).
    * - G1
      - The tracking deck on a 250 kHz envelope stopped at typ with "timestep too small"
        at 3.47 us. The cause is a NaN from the flicker-noise term of the kit's PSP103,

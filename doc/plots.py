@@ -24,7 +24,7 @@ RUN = ROOT / "build" / "signoff" / "hilotrack"
 SIZE_IN = (5, 3)
 DPI = 100
 CAPTION_POINTS = 6.5
-CAPTION_CHARACTERS = 100
+CAPTION_CHARACTERS = 94
 
 # DATA
 TRACKING_CORNER = "typ"
@@ -226,6 +226,7 @@ def closed_loop(run):
         raise FileNotFoundError(f"{folder}: no folder of any corner {', '.join(run.corners)}")
 
     figure, axes = new_figure(1, 2, sharey=True)
+    figure.subplots_adjust(top=0.82)
     paths = []
     for axis, (load, suffix) in zip(axes, CLOSED_LOOP_LOADS):
         for corner in corners:

@@ -156,14 +156,6 @@ def test_caption_names_how_the_run_was_made(tmp_path):
     assert "commit 0123abc, 2026-12-21" in text
 
 
-def test_missing_light_load_response_names_its_path(tmp_path):
-    run = fake_run(tmp_path / "run")
-    path = run.spec / "closed_loop" / "fast_cold_rload_220" / "closed_loop.dat"
-    path.unlink()
-    with pytest.raises(FileNotFoundError, match=re.escape(str(path))):
-        plots.closed_loop(run)
-
-
 def test_lte_caption_says_model(tmp_path):
     run = fake_run(tmp_path / "run", lte=True)
     assert "model" in caption_of(plots.lte_efficiency(run))
@@ -179,9 +171,10 @@ def test_missing_waveform_names_its_path(tmp_path):
         plots.tracking(run)
 
 
-def test_missing_response_names_its_path(tmp_path):
+@pytest.mark.parametrize("folder", ["slow_hot", "fast_cold_rload_220"])
+def test_missing_response_names_its_path(tmp_path, folder):
     run = fake_run(tmp_path / "run")
-    path = run.spec / "closed_loop" / "slow_hot" / "closed_loop.dat"
+    path = run.spec / "closed_loop" / folder / "closed_loop.dat"
     path.unlink()
     with pytest.raises(FileNotFoundError, match=re.escape(str(path))):
         plots.closed_loop(run)

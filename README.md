@@ -16,66 +16,88 @@ The core (ota, output_stage, replica_sense, comparator) is drawn by one gdstk sc
 
 ## Results
 
-Every figure in the first three tables comes from one `make check` run on a clean clone of commit f17bee6, 2026-12-20, on 8 cores. ota, output_stage, replica_sense and comparator are simulated from their extraction with the fingers of each array merged (build/merged), and switch_driver and bias from their schematics. The tracking figures use the test waveform 0.625 + 0.5 sin(2 pi 500 kHz t) V into 22 ohm with 20 pF, trim at mid-code 100. The run ended in SIGNOFF PASS for signoff/hilotrack_core.toml and SIGNOFF PASS for signoff/hilotrack.toml. The datasheet (doc/datasheet.md) gives the same run as min, typ and max with the model's figures.
+Every figure in the first three tables comes from one `make check` run on a clean clone of commit 89112bc, 2026-12-21, on 8 cores. ota, output_stage, replica_sense and comparator are simulated from their extraction with the fingers of each array merged (build/merged), and switch_driver and bias from their schematics. The tracking figures use the test waveform 0.625 + 0.5 sin(2 pi 500 kHz t) V into 22 ohm with 20 pF, trim at mid-code 100. The run ended in SIGNOFF PASS for signoff/hilotrack_core.toml and SIGNOFF PASS for signoff/hilotrack.toml. The datasheet (doc/datasheet.md) gives the same run as min, typ and max with the model's figures.
 
 | Row | Limit | typ | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|---|
 | Buck share of the load current (%) | at least 50 | 69.3 | 61.1 | 60.8 | 79.3 | 78.9 |
-| Tracking error, peak (mV) | at most 50 | 16.1 | 14.5 | 22.9 | 10.4 | 17.1 |
-| Efficiency (%) | at least 45 | 55.2 | 59.5 | 60.0 | 50.7 | 51.4 |
+| Tracking error, peak (mV) | at most 50 | 17.8 | 16.9 | 24.7 | 12.0 | 18.0 |
+| Efficiency (%) | at least 45 | 54.1 | 58.6 | 59.0 | 49.5 | 50.0 |
 | Average f_sw (MHz) | 0.5 to 2 | 1.0 | 1.0 | 1.0 | 1.5 | 1.5 |
 | Model against transistors, average f_sw (%) | at most 15 | 0 | 0 | 0 | 0 | 0 |
-| 1-dB bandwidth, 22 ohm (MHz) | at least 10 | 27.6 | 26.5 | 16.6 | 46.7 | 29.4 |
-| 1-dB bandwidth on Magic's own extraction (MHz) | at least 10 | 27.6 | 26.4 | 16.6 | 46.6 | 29.3 |
-| Phase margin, 22 ohm (deg) | at least 50 | 101.4 | 111.5 | 99.5 | 105.0 | 94.7 |
-| Phase margin, 220 ohm (deg) | at least 50 | 77.0 | 84.6 | 78.5 | 80.1 | 65.3 |
+| 1-dB bandwidth, 22 ohm (MHz) | at least 10 | 20.3 | 18.6 | 13.0 | 33.4 | 22.9 |
+| 1-dB bandwidth on Magic's own extraction (MHz) | at least 10 | 20.3 | 18.6 | 13.0 | 33.3 | 22.9 |
+| Phase margin, 22 ohm (deg) | at least 50 | 78.9 | 83.2 | 82.1 | 75.3 | 75.0 |
+| Phase margin, 220 ohm (deg) | at least 50 | 68.4 | 73.9 | 72.0 | 65.5 | 60.7 |
 | Bias start-up, worst case (us) | at most 5 | 0.11 | 0.13 | 0.13 | 0.09 | 0.10 |
-| Output ripple at f_sw (mV, stretch) | at most 10 | 7.4 | 6.4 | 11.6 | 4.1 | 7.9 |
-| LTE efficiency, model (%, stretch) | at least 50 | 47.5 | 50.0 | 50.2 | 44.6 | 45.2 |
+| Output ripple at f_sw (mV, stretch) | at most 10 | 5.6 | 5.3 | 8.9 | 3.2 | 5.7 |
+| LTE efficiency, model (%, stretch) | at least 50 | 46.4 | 49.1 | 49.3 | 43.4 | 43.8 |
+| Phase margin, 20 pF and no load (deg) | at least 45 | 60.4 | 60.5 | 62.3 | 59.8 | 54.2 |
+| Closed-loop peaking, 220 ohm (dB) | at most 2 | 0.01 | 0.00 | 0.00 | 0.20 | 0.39 |
+| Closed-loop peaking, 220 ohm, Magic's own extraction (dB) | at most 2 | 0.01 | 0.00 | 0.00 | 0.20 | 0.39 |
 | Dead time, shorter transition (ns) | 3 to 6 | 4.1 | 4.9 | 5.1 | 3.3 | 3.5 |
 | Forced pulse (ns) | 40 to 60 | 49.1 | 57.6 | 56.5 | 41.7 | 41.4 |
 | Driver delay, cmp to lx (ns) | at most 25 | 5.9 | 6.7 | 7.5 | 4.6 | 5.2 |
 | Hold-time restart error (%) | at most 2 | 0.009 | 0.009 | 0.010 | 0.010 | 0.009 |
 | t_hold (ns) | 10% inside the model's plateau | 823 | 983 | 1006 | 661 | 676 |
 
-The last five rows are the project's own, from the driver budget and the model's plateau analysis (runs/thold_sweep.txt, whose limits of 805 to 1091 ns at typ, 721 to 1150 and 718 to 1153 ns at the slow corners and 604 to 725 and 606 to 723 ns at the fast corners are held by the hold_time rows). The others are the specification's. The two stretch rows are missed, ripple at slow_hot and the LTE efficiency at every corner but slow_hot (doc/failures/lte-efficiency.md).
+The last eight rows are the project's own, from the stability plan, the driver budget and the model's plateau analysis (runs/thold_sweep.txt, whose limits of 805 to 1091 ns at typ, 721 to 1150 and 718 to 1153 ns at the slow corners and 604 to 725 and 606 to 723 ns at the fast corners are held by the hold_time rows). The others are the specification's. The ripple stretch row is now met at every corner. The LTE stretch row is missed at every corner (doc/failures/lte-efficiency.md), and its locked row carries the out_of_reach records.
 
 | Row | Limit | Figure |
 |---|---|---|
 | Hysteresis band within 25% of 11.2 mA, 20 mismatch samples at slow_cold | 19 of 20 | 20 of 20 |
-| Quiescent supply current, typ, no load, 0.625 V input | at most 16 mA | 5.04 mA |
+| Quiescent supply current, typ, no load, 0.625 V input | at most 16 mA | 6.49 mA |
 | Switching on a 250 kHz envelope, typ | 0.5 to 2 MHz | 1.0 MHz |
 | Forced pulse at 3.6 V, slow_hot | 40 to 60 ns | 58.3 ns |
 | Forced pulse at 3.0 V, fast_cold | 40 to 60 ns | 40.9 ns |
-| Output offset, mean and 3 sigma of 20 samples at typ | within 10 mV | -8.6 to 9.7 mV |
-| Class-AB idle current, 20 samples at typ | 2.2 to 2.75 mA | 2.28 to 2.73 mA |
+| Output offset, mean and 3 sigma of 20 samples at typ | within 10 mV | -8.4 to 9.1 mV |
+| Class-AB idle current, 20 samples at typ | 3.61 to 4.51 mA | 3.80 to 4.45 mA |
 | Dead time, 20 samples at fast_cold | 3 to 6 ns | 3.27 to 3.35 ns |
 
 The last six rows are the project's own. The power_down bench runs four cases at each corner: en falling at the peak inductor current on the test waveform with the 22 ohm load (case 1), en falling at the upper and lower band edges with no load (cases 2 and 3), and en rising with no load (case 4). Its rows are the project's own, from the enable and power-down plan:
 
 | Row | Limit | Figure over the corners and cases |
 |---|---|---|
-| Lowest out | at least -0.3 V | -0.018 V |
-| Highest out, below vdd | at least -0.3 V | 0.75 V below vdd |
+| Lowest out | at least -0.3 V | -0.014 V |
+| Highest out, below vdd | at least -0.3 V | 0.755 V below vdd |
 | Supply current left 300 ns after active falls, cases 1 to 3 | at most 0.1 mA | 0.008 to 0.020 mA |
 | en falling to active falling, cases 1 to 3 | at most 6 us | 0.39 to 2.63 us |
-| Inductor current under 1 mA to active falling, cases 1 to 3 | 0 to 2000 ns | 255 to 939 ns |
+| Inductor current under 1 mA to active falling, cases 1 to 3 | 0 to 2000 ns | 255 to 933 ns |
 | Gate drive of either power switch after the rectifier phase, cases 1 to 3 | at most 0.6 V | 1.1 mV or less |
 | Gate drive of either power switch from en rising to ready, case 4 | at most 0.6 V | 0.7 mV or less |
 
-Three faults are planted as patches under tests/faults/ and caught by signoff's faults check in the run above: the bias without its start-up device (caught by startup), the hold-timer resistor at half its length (t_hold 417 ns at typ, caught by hold_time_typ), and the NMOS-off sense taken ahead of its delay in the dead-time interlock (0.65 to 1.21 ns from gn off to gp on over the corners, caught by dead_time). The core's configuration carries the layout fault, the replica drains strapped to out, which LVS catches.
+Three faults are planted as patches under tests/faults/ and caught by signoff's faults check in the run above: the bias without its start-up device (caught by startup), the hold-timer resistor at half its length (t_hold 417 ns at typ, caught by hold_time_typ), and the NMOS-off sense taken ahead of its delay in the dead-time interlock (0.65 ns at fast_cold from gn off to gp on, caught by dead_time). The core's configuration carries the layout fault, the replica drains strapped to out, which LVS catches.
 
-The drawn core changes little against its schematic. Schematic figures are from `signoff sim signoff/hilotrack.toml BENCH --corner ... --samples 0 --schematic` on commit 1a39c9f, whose circuits are those of the run above:
+Against the previous signed-off run (commit f17bee6) the re-compensation of the linear stage moved the tracking error up by 0.9 to 2.4 mV, the efficiency down by 0.9 to 1.4 points, the ripple down by 0.9 to 2.7 mV and the quiescent current up by 1.45 mA. The dead-time, forced-pulse, hold-time and start-up figures belong to the driver and the bias, which did not change, and read as in that run. The power-down figures moved by at most 6 ns and 4 mV.
+
+The drawn core changes little against its schematic. Schematic figures are from `signoff sim signoff/hilotrack.toml BENCH --corner ... --samples 0 --schematic` on commit 89112bc, the circuits of the run above:
 
 | Figure | Schematic | Extracted |
 |---|---|---|
-| 1-dB bandwidth, slow_hot to fast_cold (MHz) | 15.5 to 40.8 | 16.6 to 46.7 |
-| Phase margin, lowest of both loads and every corner (deg) | 79.3 | 65.3 |
-| Tracking error at typ (mV) | 17.3 | 16.1 |
-| Efficiency at typ (%) | 55.3 | 55.2 |
-| Ripple at typ (mV) | 8.2 | 7.4 |
+| 1-dB bandwidth, slow_hot to fast_cold (MHz) | 12.7 to 32.0 | 13.0 to 33.4 |
+| Phase margin, lowest of both loads and every corner (deg) | 62.9 | 60.7 |
+| Phase margin with no load, lowest corner (deg) | 58.4 | 54.2 |
+| Closed-loop peaking at 220 ohm, highest corner (dB) | 0.56 | 0.39 |
+| Tracking error at typ (mV) | 18.7 | 17.8 |
+| Efficiency at typ (%) | 54.2 | 54.1 |
+| Ripple at typ (mV) | 6.1 | 5.6 |
 
-The crossings of process, supply, temperature and passives that the locked corners leave out are run by `make crossed-corners` on the extracted core (runs/crossed_corners.txt, 36 runs at seven crossings). Every row holds there except the forced pulse at ss, 3.0 V, 85 C with bcs passives, 39.78 ns against 40 ns, which is listed in signoff/pending.
+The crossings of process, supply, temperature and passives that the locked corners leave out are run by `make crossed-corners` on the extracted core (runs/crossed_corners.txt, 36 runs at seven crossings, commit 89112bc). The loop holds at every crossing: 59.7 degrees at 220 ohm, 52.3 degrees with no load, 0.52 dB of peaking and 13.4 MHz of bandwidth at worst. Two figures miss, and both are listed in signoff/pending. The forced pulse is 39.79 ns against 40 ns at ss, 3.0 V, 85 C with bcs passives. The hysteresis band is 14.017 mA against the 14.0 mA edge at ss, 3.0 V, -40 C with bcs passives, without mismatch (doc/failures/band-crossing-edge.md). The record also shows the hold_time rows missed at every crossing, because each of them holds t_hold inside the plateau of one locked corner and `signoff sim` judges all five at a crossing. t_hold spans 662 to 1002 ns over the crossings, and the model's plateau was not run there.
+
+## Stability of the linear stage
+
+loop_gain breaks the loop between fb and the OTA's inverting input. Near crossover the divider (4 kohm with its 0.38 pF feed-forward capacitor) and the input pair's gate are both a few kilohms, so a voltage source at that point alone reads the loop gain wrong. The bench runs one AC analysis with a voltage injected there, Tv = -v(fb)/v(inn), and one with a current injected into the OTA input, Ti as the current that flows on into the divider over the current into the gate. It combines them as T = (Tv Ti - 1)/(Tv + Ti + 2) (Middlebrook's voltage and current injection), and repeats both with the 20 pF alone for pm_noload_deg. tests/test_loop_gain.py runs the bench's analysis on a loop of known gain, where the voltage injection alone reads 15 degrees high.
+
+The single injection read the margin 30 to 40 degrees high at 220 ohm. On the circuits of commit 6fd24e0, at fast_hot and 220 ohm, the old bench read 65.3 degrees, which is the figure that was signed off, and the new one reads 31.2 degrees. After the re-compensation the new bench reads 60.7 degrees there, and the voltage injection alone would read 110 degrees. The closed loop agrees with the new figure. The peak that T predicts for the closed loop, T/(1 + T), is set beside the peak that closed_loop reads at 220 ohm:
+
+| Circuit | Corner | Margin at 220 ohm (deg) | Predicted peak (dB) | Closed-loop peak (dB) |
+|---|---|---|---|---|
+| commit 6fd24e0 | typ | 36.8 | 4.22 | 4.02 |
+| commit 6fd24e0 | fast_hot | 31.2 | 5.58 | 5.67 |
+| re-compensated | typ | 68.4 | 0.03 | 0.01 |
+| re-compensated | fast_hot | 60.7 | 0.34 | 0.39 |
+
+The rows for 6fd24e0 are from `signoff sim signoff/hilotrack.toml loop_gain|closed_loop --corner typ,fast_hot --at rload=220 --samples 0` with the new benches on that commit's extracted core, and the re-compensated rows are from the run of the Results section. The re-compensation (doc/failures/single-injection-phase-margin.md) raised the class-AB idle current from 2.5 to 4.1 mA, which moves the output pole up, and set the Miller capacitors to 0.86 pF with 2.1 kohm zero resistors. It cost 1.45 mA of quiescent current and about a point of efficiency, and the 1-dB bandwidth at slow_hot fell from 16.6 to 13.0 MHz.
 
 ## Running
 
@@ -104,23 +126,23 @@ The flow also needs ngspice 45, Magic and netgen (which signoff runs), the IHP S
 
 ## CI time
 
-`.ci/run` took 53 minutes of wall time on 8 cores in the run above, against the 30 minutes that CI aims at. The core configuration takes about 2 minutes, the whole-circuit spec check 47 minutes (2810 s) and its three faults 5 minutes (311 s). Analysis time of the runs of the spec check, as `make check` prints it:
+`.ci/run` took 34 minutes of wall time on 8 cores in the run above, against the 30 minutes that CI aims at. The core configuration took about 1 minute, the whole-circuit spec check 29 minutes (1757 s) and its three faults 4 minutes (237 s). Analysis time of the runs of the spec check, as `make check` prints it:
 
 | Runs | Count | Analysis time of one run (s) | Sum (s) |
 |---|---|---|---|
-| tracking, five corners and the 250 kHz case | 6 | 683 to 949 | 4796 |
-| model, block benches and one tracking run at each corner | 25 | 5 to 849 | 5546 |
-| power_down, four cases at each corner | 20 | 139 to 265 | 3665 |
-| hysteresis, 20 samples | 20 | 120 to 148 | 2641 |
-| lte, block benches at each corner | 20 | 5 to 165 | 1930 |
-| hold, seven cases | 7 | 99 to 167 | 898 |
-| quiescent | 1 | 756 | 756 |
-| dead_time, 20 samples | 20 | 25 to 32 | 585 |
-| linear_dc, 20 samples | 20 | 4 to 7 | 106 |
-| closed_loop, loop_gain and startup | 20 | 1 to 5 | 63 |
-| total | | | 20,986 |
+| tracking, five corners and the 250 kHz case | 6 | 421 to 538 | 2878 |
+| model, block benches and one tracking run at each corner | 25 | 3 to 584 | 3431 |
+| power_down, four cases at each corner | 20 | 89 to 204 | 2526 |
+| hysteresis, 20 samples | 20 | 54 to 96 | 1409 |
+| lte, block benches at each corner | 20 | 3 to 128 | 1107 |
+| hold, seven cases | 7 | 67 to 138 | 689 |
+| quiescent | 1 | 482 | 482 |
+| dead_time, 20 samples | 20 | 20 to 26 | 458 |
+| linear_dc, 20 samples | 20 | 4 to 7 | 117 |
+| closed_loop, loop_gain and startup | 25 | 1 to 6 | 69 |
+| total | | | 13,166 |
 
-The eleven tracking runs take 10,000 s of the 21,000, so a tracking run under 300 s (the 5-minute budget of finding F8) would bring the spec check near 30 minutes. The tracking run's time is listed in signoff/pending as tracking_cpu, with what was tried in doc/design_review.rst (G2). The model and lte benches run their block benches for themselves, because benches share no results, and the lte bench also simulates 1 ms of the envelope in Python at each corner, which ngspice's analysis time does not count.
+The total fell from 20,986 s in the run of commit f17bee6. Benches that the linear stage does not enter fell as well (dead_time from 25 to 32 s a run to 20 to 26 s), so part of the drop is the machine's load and not the circuit, and we have not separated the two. The eleven tracking runs take 5,300 s of the 13,166, and one run takes 403 to 584 s against the 300 s budget of finding F8, so tracking_cpu stays in signoff/pending with what was tried in doc/design_review.rst (G2). The model and lte benches run their block benches for themselves, because benches share no results, and the lte bench also simulates 1 ms of the envelope in Python at each corner, which ngspice's analysis time does not count.
 
 ## Configurations
 
@@ -208,9 +230,9 @@ The output error table comes from a current ramp of 100 mA/us each way between -
 
 The datasheet's plots are drawn from one signoff run folder:
 
-    python3 doc/plots.py [RUN] [--out DIR] [--only NAME]
+    python3 doc/plots.py [RUN] [--out DIR] [--only NAME] [--made TEXT]
 
-RUN defaults to build/signoff/hilotrack and the PNGs go to RUN/plots unless DIR is given. The script draws the tracking waveform at typ (tracking.png), efficiency and f_sw over the corners (efficiency_fsw.png), the closed-loop response of every corner (closed_loop.png) and the LTE efficiency of the model (lte_efficiency.png). Each caption names the run folder and says which blocks were simulated from the extracted layout and which from the schematic, as read from the cells.spice of the runs. A plot whose file or figure is missing fails with the path it read and leaves no PNG, and the command then exits with status 1. The LTE plot fails this way until the model gives lte.efficiency_pct.
+RUN defaults to build/signoff/hilotrack and the PNGs go to RUN/plots unless DIR is given. The script draws the tracking waveform at typ (tracking.png), efficiency and f_sw over the corners (efficiency_fsw.png), the closed-loop response of every corner into 22 and 220 ohm (closed_loop.png) and the LTE efficiency of the model (lte_efficiency.png). Each caption names the run folder, with TEXT beside it (the commit and date of the run), and says which blocks were simulated from the extracted layout and which from the schematic, as read from the cells.spice of the runs. A plot whose file or figure is missing fails with the path it read and leaves no PNG, and the command then exits with status 1. The LTE plot fails this way until the model gives lte.efficiency_pct.
 
 tests/cases/lte_envelope.py synthesizes the LTE test envelope with a fixed seed. It is a 16QAM OFDM signal of a 5 MHz channel (300 subcarriers of 15 kHz, 512-point IFFT at 7.68 MHz, normal cyclic prefix), clipped to a PAR of 7 dB and mapped so that its zero is at 0.125 V and its peak at 1.125 V. A piece of it is written as a two-column PWL file for the XSPICE filesource of ngspice:
 

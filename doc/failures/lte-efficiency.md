@@ -21,3 +21,5 @@ All three are model runs on the first 200 us of the record at typ, with the para
 | 3 | t_hold at 2000 ns, so that the hold limit rarely acts | 47.6% | 1.77 MHz |
 
 The band and the hold time move the efficiency by less than half a point, because they change the switching and not the split of the current. The row stays unmet and is listed in signoff/pending. In the clean-clone make check of commit f17bee6 the model gives 44.6 to 50.2% over the corners, and meets the row only at slow_hot (50.2%). slow_cold, also at 3.0 V, gives 49.98%. It can be met only with a lower inductor resistance or a supply nearer the envelope, and both are fixed by the specification.
+
+The phase-margin fix (single-injection-phase-margin.md) raised the class-AB idle current from 2.5 to 4.1 mA. In the clean-clone make check of commit 89112bc the model gives 43.4 to 49.3% (46.4% at typ), so the row is now missed at every corner.

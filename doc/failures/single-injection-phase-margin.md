@@ -37,7 +37,7 @@ Each attempt edited the Miller capacitors (Cc, each side), the zero resistors (R
 | 3 | stack copies 1/182, Cc 1.01 pF, Rz 6 um | 63.3 | 59.1 | 11.8 |
 | 3 | stack copies 1/136, Cc 0.86 pF, Rz 7 um | 57.7 | 50.5 | 11.9 |
 
-Miller capacitance alone trades the 220 ohm margin against the 22 ohm bandwidth, and the unloaded margin stays near 30 degrees whatever its size (attempt 1). A larger feed-forward capacitor raises the loop gain above its zero and makes both worse. The zero resistor has an optimum near 2 kohm (attempt 2): below it the zero moves up past crossover, above it the resistor's pole with the gate capacitance falls near crossover. Halving the stack copies raises the idle current from 2.5 to 4.1 mA and moves the output pole up, which buys about 5 degrees and 1.5 MHz at once (attempt 3).
+Miller capacitance alone trades the 220 ohm margin against the 22 ohm bandwidth, and the unloaded margin stays near 30 degrees whatever its size (attempt 1). A larger feed-forward capacitor lowers 1/beta above its zero, which cut the bandwidth at slow_hot by a third, and lowered the margin at four of the five corners. The zero resistor has an optimum near 2 kohm (attempt 2): below it the zero moves up past crossover, above it the resistor's pole with the gate capacitance falls near crossover. Halving the stack copies raises the idle current from 2.5 to 4.1 mA and moves the output pole up, which buys about 5 degrees and 1.5 MHz at once (attempt 3).
 
 ## Fix
 
@@ -51,4 +51,4 @@ Stack copies at 1/182 of the output devices (4.1 mA idle at typ), 0.86 pF Miller
 | fast_cold | 75.3 | 65.5 | 59.8 | 33.4 | 0.20 |
 | fast_hot | 75.0 | 60.7 | 54.2 | 22.9 | 0.39 |
 
-The quiescent current rises by about 1.6 mA at typ, and the efficiency falls by about a point (README).
+The quiescent current rises by 1.45 mA at typ, and the efficiency falls by about a point (README).

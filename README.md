@@ -126,7 +126,7 @@ The flow also needs ngspice 45, Magic and netgen (which signoff runs), the IHP S
 
 ## CI time
 
-`.ci/run` took 34 minutes of wall time on 8 cores in the run above, against the 30 minutes that CI aims at. The core configuration took about 1 minute, the whole-circuit spec check 29 minutes (1757 s) and its three faults 4 minutes (237 s). Analysis time of the runs of the spec check, as `make check` prints it:
+`.ci/run` took 34 minutes of wall time on 8 cores in the run above, against the 30 minutes that CI aims at. The core configuration took about 1 minute, the whole-circuit spec check 29 minutes (1757 s) and its three faults 4 minutes (237 s). A second clean-clone `.ci/run`, of commit 4be075f, which changes only documents, records and the plot script, took 30 minutes with the same figures to the last digit (spec check 1563 s, faults 175 s, 11,781 s of analysis). Analysis time of the runs of the spec check, as `make check` prints it:
 
 | Runs | Count | Analysis time of one run (s) | Sum (s) |
 |---|---|---|---|
@@ -242,6 +242,6 @@ A piece is cut from a record that starts at 0 s, and a record shorter than about
 
 ## Documents
 
-- doc/design_review.rst holds the findings of the plan review and of the review of the first whole circuit, their fixes and the runs that cover them.
+- doc/design_review.rst holds the findings of the plan review, of the review of the first whole circuit and of the review of the signed-off circuit, their fixes and the runs that cover them.
 - doc/failures/ holds a short note for every design failure met so far.
 - signoff/pending lists every row that is not met and every part that is not built yet.

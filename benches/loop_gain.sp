@@ -31,20 +31,24 @@ Cl out 0 20p
 op
 print v(out) v(gp) v(gn) v(fb) i(vdd)
 
+* TWO INJECTIONS
+* tv = -v(fb)/v(inn) with Vinj driving, iy = i(vinj) with Iinj driving: iy flows on into
+* the divider side, the rest into the OTA input.
+define ti(iy) iy/(1 - iy)
+define loopgain(tv, iy) (tv*ti(iy) - 1)/(tv + ti(iy) + 2)
+define phase_deg(t) 180*cph(t)/pi
+
 * VOLTAGE INJECTION
 ac dec 40 1k 2g
 let tv = -v(fb)/v(inn)
 
 * CURRENT INJECTION
-* i(vinj) flows on into the divider side, the rest into the OTA input.
 alter @vinj[acmag] = 0
 alter @iinj[acmag] = 1
 ac dec 40 1k 2g
-let iy = i(vinj)
-let ti = iy/(1 - iy)
-let t = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
+let t = loopgain(ac1.tv, i(vinj))
 let tdb = db(t)
-let tph = 180*cph(t)/pi
+let tph = phase_deg(t)
 meas ac a0 find tdb at=1k
 meas ac ugf when tdb=0 fall=last
 meas ac phu find tph when tdb=0 fall=last
@@ -53,7 +57,7 @@ let pm_deg = 180 + phu
 
 * SINGLE INJECTION, FOR COMPARISON
 let tvdb = db(ac1.tv)
-let tvph = 180*cph(ac1.tv)/pi
+let tvph = phase_deg(ac1.tv)
 meas ac ugf_v when tvdb=0 fall=last
 meas ac phu_v find tvph when tvdb=0 fall=last
 let pm_single_deg = 180 + phu_v
@@ -74,11 +78,9 @@ let tv0 = -v(fb)/v(inn)
 alter @vinj[acmag] = 0
 alter @iinj[acmag] = 1
 ac dec 40 1k 2g
-let iy0 = i(vinj)
-let ti0 = iy0/(1 - iy0)
-let t0 = (ac3.tv0*ti0 - 1)/(ac3.tv0 + ti0 + 2)
+let t0 = loopgain(ac3.tv0, i(vinj))
 let t0db = db(t0)
-let t0ph = 180*cph(t0)/pi
+let t0ph = phase_deg(t0)
 meas ac ugf0 when t0db=0 fall=last
 meas ac phu0 find t0ph when t0db=0 fall=last
 let pm_noload_deg = 180 + phu0

@@ -3,8 +3,8 @@
 * OUTPUT DEVICES
 * Into 22 ohm the stage gain is near 1, so the PMOS gate capacitance sets the loop bandwidth.
 * The PMOS runs at gm/ID 7 on half the width of gm/ID 9, with half the gate capacitance at the same idle current.
-XMPO out gp vdd vdd sg13_hv_pmos w=1200u l=0.45u ng=200           ; 5 mA idle, fT 1.7 GHz, 6 um fingers
-XMNO out gn vss vss sg13_hv_nmos w=600u l=0.45u ng=200            ; 5 mA idle, 3 um fingers
+XMPO out gp vdd vdd sg13_hv_pmos w=1200u l=0.45u ng=200           ; 4.1 mA idle at typ, fT 1.7 GHz, 6 um fingers
+XMNO out gn vss vss sg13_hv_nmos w=600u l=0.45u ng=200            ; 4.1 mA idle at typ, 3 um fingers
 
 * REPLICAS, 1:200
 * One finger of each output device, drawn inside its array, so the ratio holds finger for finger.
@@ -17,8 +17,8 @@ XMFN gp vbn gn vss sg13_hv_nmos w=16u l=0.45u ng=2                ; 63 uA, twice
 
 * TRANSLINEAR STACKS
 * Each stack holds a 1/182 copy of its output device, and the idle current comes out at
-* about 250 times the stack current (5 mA). The idle current sets the output pole, which
-* the 220 ohm and unloaded margins need above 250 MHz.
+* about 205 times the stack current (4.1 mA at typ). The idle current sets the output
+* pole, on which the margins at 220 ohm and with no load rest.
 XMREF ibias ibias vdd vdd sg13_hv_pmos w=20u l=1.8u ng=4          ; L 1.8 for matching of the stack feeds
 XMPS vbn ibias vdd vdd sg13_hv_pmos w=20u l=1.8u ng=4          ; 20 uA into NMOS stack
 XMSA nmid nmid vss vss sg13_hv_nmos w=3.3u l=0.45u ng=1           ; output NMOS / 182

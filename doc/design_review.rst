@@ -233,7 +233,7 @@ transistor runs.
      - The loop-gain bench broke the loop with one voltage source at fb, where both sides
        are kilohms near crossover, and read the margin at 220 ohm 30 to 40 degrees high.
        The true margin was 31 to 42 degrees at 220 ohm and 15 to 25 degrees with the
-       20 pF alone, and the closed loop peaked by up to 5.7 dB.
+       20 pF alone on the extracted core of commit 6fd24e0, and the closed loop peaked by up to 5.7 dB.
      - serious
      - loop_gain injects a voltage and a current at the same break (Middlebrook). The
        idle current went from 2.5 to 4.1 mA, the Miller capacitors from 0.38 to 0.86 pF

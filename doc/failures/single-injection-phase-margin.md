@@ -12,7 +12,7 @@ benches/loop_gain.sp broke the loop with one voltage source between fb and the O
 | fast_cold | 80.1 | 36.2 | 4.26 | 4.41 |
 | fast_hot | 65.3 | 31.2 | 5.58 | 5.67 |
 
-With the 20 pF alone the true margin was 15 to 25 degrees. At 22 ohm it was 68 to 76 degrees. These are from the commit before the fix, `signoff sim signoff/hilotrack.toml loop_gain|closed_loop --corner typ,slow_cold,slow_hot,fast_cold,fast_hot --at rload=22,220 --samples 0` with the new bench. The predicted and measured peaks agree within 0.5 dB, and the single injection predicts no peak at all. The Miller capacitors of extracted-phase-margin.md had been set against the single-injection figure.
+With the 20 pF alone the true margin was 15 to 25 degrees. At 22 ohm it was 68 to 76 degrees. These are from the extracted core of commit 6fd24e0, before the fix, `signoff sim signoff/hilotrack.toml loop_gain|closed_loop --corner typ,slow_cold,slow_hot,fast_cold,fast_hot --at rload=22,220 --samples 0` with the new bench. The predicted and measured peaks agree within 0.5 dB, and the single injection predicts no peak at all. The Miller capacitors of extracted-phase-margin.md had been set against the single-injection figure.
 
 ## Cause
 
@@ -41,7 +41,7 @@ Miller capacitance alone trades the 220 ohm margin against the 22 ohm bandwidth,
 
 ## Fix
 
-Stack copies at 1/182 of the output devices (4.1 mA idle at typ), 0.86 pF Miller capacitors (24 um squares) with 8 um rppd zero resistors. The class_ab_idle row moved with the design value (3.61 to 4.51 mA). Drawn core, `signoff sim signoff/hilotrack.toml loop_gain|closed_loop --corner typ,slow_cold,slow_hot,fast_cold,fast_hot --at rload=22,220 --samples 0` on the merged extraction:
+Stack copies at 1/182 of the output devices (4.1 mA idle at typ), 0.86 pF Miller capacitors (24 um squares) with 8 um rppd zero resistors. The class_ab_idle row moved with the design value (3.61 to 4.51 mA). Drawn core of commit 89112bc, `signoff sim signoff/hilotrack.toml loop_gain|closed_loop --corner typ,slow_cold,slow_hot,fast_cold,fast_hot --at rload=22,220 --samples 0` on the merged extraction:
 
 | Corner | Margin 22 ohm (deg) | Margin 220 ohm (deg) | Margin, no load (deg) | Bandwidth 22 ohm (MHz) | Peaking 220 ohm (dB) |
 |---|---|---|---|---|---|

@@ -2,13 +2,21 @@ tracking of a sine envelope into 22 ohm, the 500 kHz test waveform unless fenv i
 .param rload=22 fenv=500k tmax=0.7n
 .csparam tmax={tmax}
 
+* START
+* The run starts near its steady state, as the power_down deck does: supply on, en high,
+* the bias ready timer charged, out at twice env and the inductor at about its current at
+* the start of an envelope period (33.6 mA at typ from zero). The start from zero is judged
+* by the startup and power_down benches. The kit's cap_cmim holds its capacitor behind
+* 55 mohm on its own node 1, which is where the timer's charge is given.
+.param il_start=35m
+.ic v(xdut.xbias.xcr.1)={vdd} v(en)={vdd} v(out)={2*0.625}
+
 * SUPPLY
-* The run starts from zero with the supply ramping, so no operating point is needed.
-Vdd vdd 0 pwl(0 0 0.3u {vdd})
+Vdd vdd 0 {vdd}
 
 * ENABLE AND TRIM PINS
-* Enable rises at 0.4 us through 1 kohm, trim at mid-code 100.
-Ven ens 0 pwl(0 0 0.4u 0 0.405u {vdd})
+* Enable is held high through 1 kohm, trim at mid-code 100.
+Ven ens 0 {vdd}
 Ren ens en 1k
 XPAD1 en 0 cparasitic c=200f
 Rt2 vdd trim2 1k
@@ -24,7 +32,7 @@ XPAD2 env 0 cparasitic c=200f
 XDUT env out lx en trim2 trim1 trim0 vdd 0 hilotrack
 
 * INDUCTOR OFF CHIP, Q OF 20 AT 1 MHZ
-Lbuck lx lmid 56u
+Lbuck lx lmid 56u ic={il_start}
 Rbuck lmid lsense 17.6
 Vil lsense out 0
 
@@ -33,7 +41,8 @@ Rl out 0 {rload}
 Cl out 0 20p
 
 .control
-tran 1n 12u 0 $&tmax uic
+save v(out) v(env) v(lx) i(vdd) i(vil)
+tran 1n 8u 0 $&tmax uic
 linearize v(out) v(env) v(lx) i(vdd) i(vil)
 set wr_singlescale
 set wr_vecnames

@@ -6,7 +6,7 @@ import numpy as np
 
 ENVELOPE_HZ = 500e3             # test waveform; the deck's fenv can change it
 ERROR_FROM = 4e-6               # after two envelope cycles
-WINDOW = (8e-6, 12e-6)          # inductor current settled, two whole cycles
+WINDOW = (4e-6, 8e-6)           # two whole cycles after the start near steady state
 HARMONICS = 3                   # envelope terms removed before taking the ripple
 COLUMNS = ("time", "v(out)", "v(env)", "v(lx)", "i(vdd)", "i(vil)")
 

@@ -28,7 +28,7 @@ CAPTION_CHARACTERS = 94
 
 # DATA
 TRACKING_CORNER = "typ"
-TRACKING_WINDOW_S = (8e-6, 12e-6)
+TRACKING_WINDOW_S = tracking_figures.WINDOW
 EFFICIENCY = "tracking.efficiency_pct"
 SWITCHING_FREQUENCY = "tracking.fsw_mhz"
 LTE_EFFICIENCY = "lte.efficiency_pct"

@@ -146,8 +146,8 @@ def parameters(settings):
 
 # FIGURES
 
-def model_figures(params, time, env, start, stop, error_from, envelope_hz=None):
-    wave = model.simulate(params, time, env)
+def model_figures(params, time, env, start, stop, error_from, envelope_hz=None, inductor_current=0.0):
+    wave = model.simulate(params, time, env, inductor_current=inductor_current)
     figures = {
         "error_mv": tracking_figures.tracking_error_mv(time, wave["v(out)"], env, error_from),
         "efficiency_pct": tracking_figures.efficiency_pct(time, wave["v(out)"], wave["i(vdd)"], params.vdd, model.RLOAD, start, stop),
@@ -173,10 +173,19 @@ def show(figures, suffix=""):
 
 # MODES
 
+def inductor_start(deck="benches/tracking.sp"):
+    """The inductor current that the tracking deck starts from, A."""
+    found = re.findall(r"(?im)^\.param\b.*\bil_start\s*=\s*(\S+)", (ROOT / deck).read_text())
+    if len(found) != 1:
+        raise BenchError(f"{deck} sets il_start {len(found)} times, not once")
+    return spice_number(found[0])
+
+
 def tracking(settings):
     params, noise_density = parameters(settings)
-    time, env = model.test_waveform()
-    predicted = model_figures(params, time, env, *tracking_figures.WINDOW, tracking_figures.ERROR_FROM, tracking_figures.ENVELOPE_HZ)
+    time, env = model.test_waveform(stop=tracking_figures.WINDOW[1])
+    predicted = model_figures(params, time, env, *tracking_figures.WINDOW, tracking_figures.ERROR_FROM, tracking_figures.ENVELOPE_HZ,
+                              inductor_current=inductor_start())
 
     simulate("tracking", "benches/tracking.sp", settings)
     measured = tracking_figures.figures(settings["folder"] / "tracking" / "tracking.dat", settings["vdd"], model.RLOAD)
@@ -191,7 +200,7 @@ def tracking(settings):
 def sweep(settings):
     """f_sw of the model with t_hold moved 10% each way, and the edges of the plateau that holds it."""
     params, _ = parameters(settings)
-    time, env = model.test_waveform()
+    time, env = model.test_waveform(stop=tracking_figures.WINDOW[1])
     nominal = params.thold_ns
     low, high = plateau(params, time, env)
     for factor in (0.9, 1.0, 1.1):
@@ -205,7 +214,7 @@ def sweep(settings):
 
 def fsw_at(params, time, env, thold_ns):
     changed = dataclasses.replace(params, thold_ns=thold_ns)
-    wave = model.simulate(changed, time, env)
+    wave = model.simulate(changed, time, env, inductor_current=inductor_start())
     return tracking_figures.switching_frequency_mhz(time, wave["v(lx)"], params.vdd)
 
 
@@ -257,7 +266,7 @@ def lte_piece(settings):
     params, _ = parameters(settings)
     time, env, piece_time, piece_env = piece_envelope()
     stop = PIECE_START + PIECE_LENGTH
-    predicted = model_figures(params, time, env, PIECE_START, stop, PIECE_START)
+    predicted = model_figures(params, time, env, PIECE_START, stop, PIECE_START, inductor_current=inductor_start())
 
     folder = settings["folder"] / "lte_piece"
     folder.mkdir(parents=True, exist_ok=True)
@@ -269,7 +278,7 @@ def lte_piece(settings):
               "timescale=1 timerelative=false amplstep=false)")
     simulate("lte_piece", "benches/tracking.sp", settings, replace=[
         ("Venv envs 0 sin(0.625 0.5 {fenv})", source),
-        ("tran 1n 12u 0 $&tmax uic", f"tran 1n {stop * 1e6:g}u 0 $&tmax uic")])
+        ("tran 1n 8u 0 $&tmax uic", f"tran 1n {stop * 1e6:g}u 0 $&tmax uic")])
     wave = tracking_figures.read(folder / "tracking.dat")
     measured = {
         "error_mv": tracking_figures.tracking_error_mv(wave["time"], wave["v(out)"], wave["v(env)"], PIECE_START),

@@ -183,6 +183,19 @@ def test_spice_numbers():
         bench.spice_number("forty")
 
 
+def test_inductor_start_read_from_the_tracking_deck(tmp_path):
+    assert bench.inductor_start() == pytest.approx(0.035)
+    deck = tmp_path / "tracking.sp"
+    deck.write_text("title\n.param rload=22 il_start=-12m\n")
+    assert bench.inductor_start(deck) == pytest.approx(-0.012)
+    for text in ("title\n.param rload=22\n", "title\n.param il_start=1m\n.param il_start=2m\n", "title\n.param il_start=lots\n"):
+        deck.write_text(text)
+        with pytest.raises(bench.BenchError):
+            bench.inductor_start(deck)
+    with pytest.raises(OSError):
+        bench.inductor_start(tmp_path / "missing.sp")
+
+
 def test_values_found_and_missing():
     text = "thold_ns = 8.2e+02\nother line\npulse_ns = 4.9e+01\n"
     assert bench.values(text, ("thold_ns", "pulse_ns"), "hold") == {"thold_ns": 820, "pulse_ns": 49}

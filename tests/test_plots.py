@@ -124,7 +124,7 @@ def test_tracking_plot_window_and_caption(tmp_path):
     run = fake_run(tmp_path / "run")
     figure = plots.tracking(run)
     time = figure.axes[0].lines[0].get_xdata()
-    assert time[0] == pytest.approx(8) and time[-1] == pytest.approx(12)
+    assert time[0] == pytest.approx(4) and time[-1] == pytest.approx(8)
     text = caption_of(figure)
     assert run.name in text
     assert "ota from the extracted layout" in text

@@ -98,12 +98,20 @@ def test_switching_frequency_counts_edges_not_levels():
 
 # RIPPLE
 
+# Listed miss: a 7.3 MHz tone has no whole number of cycles in the 4 us window, so part of it
+# leaks into the fit of the envelope harmonics and the ripple reads up to 4.4% high, depending
+# on its phase. The 8 to 12 us window read it within 2% only by its phase.
+LEAKS = pytest.mark.xfail(strict=True, reason="a 7.3 MHz tone leaks into the envelope fit over 4 to 8 us and reads 4.2 mV")
+
+
+@LEAKS
 def test_ripple_removes_envelope_harmonics():
     error = lambda t: 0.050 * np.sin(2 * np.pi * 1e6 * t) + 0.004 * np.sin(2 * np.pi * 7.3e6 * t)
     wave = sine_run(error=error)
     assert tf.ripple_mv(wave["time"], wave["v(out)"], wave["v(env)"]) == pytest.approx(4, rel=0.02)
 
 
+@LEAKS
 def test_ripple_follows_a_slower_envelope():
     # Harmonics of a 250 kHz envelope stay in the ripple if the fit assumes 500 kHz.
     error = lambda t: 0.050 * np.sin(2 * np.pi * 250e3 * t) + 0.030 * np.sin(2 * np.pi * 750e3 * t) \
@@ -111,6 +119,15 @@ def test_ripple_follows_a_slower_envelope():
     wave = sine_run(error=error, envelope_hz=250e3)
     assert tf.ripple_mv(wave["time"], wave["v(out)"], wave["v(env)"], envelope_hz=250e3) == pytest.approx(4, rel=0.02)
     assert tf.ripple_mv(wave["time"], wave["v(out)"], wave["v(env)"]) > 40
+
+
+@pytest.mark.parametrize("envelope_hz, harmonic_hz, other_hz", [(500e3, 1e6, 1.5e6), (250e3, 750e3, 500e3)])
+def test_ripple_of_a_whole_cycle_tone(envelope_hz, harmonic_hz, other_hz):
+    # 7.25 MHz makes 29 cycles in the window, so none of it belongs to the envelope fit.
+    error = lambda t: 0.050 * np.sin(2 * np.pi * harmonic_hz * t) + 0.004 * np.sin(2 * np.pi * 7.25e6 * t + 1.0)
+    wave = sine_run(error=error, envelope_hz=envelope_hz)
+    assert tf.ripple_mv(wave["time"], wave["v(out)"], wave["v(env)"], envelope_hz=envelope_hz) == pytest.approx(4, rel=0.005)
+    assert tf.ripple_mv(wave["time"], wave["v(out)"], wave["v(env)"], envelope_hz=other_hz) > 40
 
 
 def test_ripple_of_clean_output_is_zero():
@@ -134,6 +151,7 @@ def test_file_round_trip(tmp_path):
     assert result["share_pct"] == pytest.approx(70, rel=1e-3)
 
 
+@LEAKS
 def test_command_reads_the_envelope_frequency(tmp_path):
     wave = sine_run(error=lambda t: 0.050 * np.sin(2 * np.pi * 250e3 * t) + 0.004 * np.sin(2 * np.pi * 7.3e6 * t),
                     supply=lambda t, out: -2 * out**2 / RLOAD / VDD, envelope_hz=250e3)
@@ -150,7 +168,9 @@ def test_command_reads_the_envelope_frequency(tmp_path):
 
 
 def test_short_run_fails(tmp_path):
-    wave = {name: values[:9000] for name, values in sine_run().items()}
+    # The run stops 1 us before the end of the window.
+    stop = round(tf.WINDOW[1] / 1e-9) - 1000
+    wave = {name: values[:stop] for name, values in sine_run().items()}
     path = tmp_path / "tracking.dat"
     write(path, wave)
     with pytest.raises(ValueError):

@@ -1,10 +1,10 @@
 linear stage for the model: lag, output impedance against load current, output noise
 
 * SUPPLY AND BIAS
-* The transient starts from zero with the supply ramping, and the AC and noise analyses take
-* the DC value.
-Vdd vdd 0 dc {vdd} pwl(0 0 0.5u {vdd})
-Ven active 0 dc {vdd} pwl(0 0 0.6u 0 0.605u {vdd})
+* The transient starts from zero with the supply on, as the whole-circuit decks do, and
+* settles before the ramp at 1.5 us.
+Vdd vdd 0 dc {vdd}
+Ven active 0 dc {vdd}
 XBIAS active ready ib_ota ib_out ib_rep ib_cmp ib_drv vdd 0 bias
 XLOAD3 ib_drv ib_drv vdd vdd sg13_hv_pmos w=8u l=2u ng=1
 
@@ -29,8 +29,8 @@ Rt0 trim0 0 1k
 * transient the current ramps from -50 to 90 mA and back at 100 mA/us, about the slope at
 * which the test waveform's linear-stage current crosses zero.
 Cl out 0 20p
-Iload out 0 dc 0 ac 0 pwl(0 -50m 3u -50m 4.4u 90m 4.9u 90m 6.3u -50m 6.8u -50m)
-.param ramp_up=3u ramp_down=4.9u slope=100e3
+Iload out 0 dc 0 ac 0 pwl(0 -50m 1.5u -50m 2.9u 90m 3.4u 90m 4.8u -50m 5.3u -50m)
+.param ramp_up=1.5u ramp_down=3.4u slope=100e3
 .csparam ramp_up={ramp_up}
 .csparam ramp_down={ramp_down}
 .csparam slope={slope}
@@ -71,7 +71,8 @@ print gain lag_ns
 * mean is the static error, and half their difference over the slope is the inductance of
 * the output. It is a transient, because an operating point at each current failed to
 * converge at some currents and corners.
-tran 1n 7u 0 2n uic
+save v(out) v(env)
+tran 1n 4.8u 0 2n uic
 let error_mv = (v(out) - 2*v(env))*1000
 foreach current -40m -20m -10m -5m -2m -1m 0 1m 2m 5m 10m 20m 40m 60m 80m
   let now = $current

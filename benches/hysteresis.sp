@@ -1,10 +1,36 @@
 current hysteresis band of the sense chain
 * The linear stage holds out at 1.25 V while a load current ramps through the band both ways.
 
+* RAMP
+* From -10 mA the load current ramps up and then down, fast between the windows and slowly
+* through them. A trip point read outside its window, or less than guard after it opens, is an
+* error and no figure is printed.
+* The windows hold both trip points of every band from 8.4 to 14.0 mA whose centre is within
+* 1.5 mA of zero. Over the corners the trip points sit at 5.3 to 6.7 mA either way, and the
+* 20 samples at slow_cold have centres from -1.03 to 0.68 mA.
+* cmp crosses vdd/2 27 to 48 ns after the trip (slow_hot the longest), from the band read at
+* 0.5, 1 and 2 mA/us. At 1 mA/us this widens the band by 0.05 to 0.10 mA, under 0.9% of 11.2 mA.
+.param i_start=-10m
+.param up_from=2.5m up_to=8.5m
+.param down_from=-2.5m down_to=-8.5m
+.param slow=1k fast=20k                                          ; A/s
+.param guard=200n                                                ; lag of the sense chain after the fast slope
+.param t_up_from={(up_from - i_start)/fast}
+.param t_up_to={t_up_from + (up_to - up_from)/slow}
+.param t_down_from={t_up_to + (up_to - down_from)/fast}
+.param t_down_to={t_down_from + (down_from - down_to)/slow}
+.csparam supply={vdd}
+.csparam guard={guard}
+.csparam t_up_from={t_up_from}
+.csparam t_up_to={t_up_to}
+.csparam t_down_from={t_down_from}
+.csparam t_down_to={t_down_to}
+
 * SUPPLY AND ENABLE
-* The run starts from zero with the supply ramping, so no operating point is needed.
-Vdd vdd 0 pwl(0 0 0.5u {vdd})
-Ven ens 0 pwl(0 0 0.6u 0 0.605u {vdd})
+* The supply is on and the run starts from its operating point, not from zero. There is no
+* driver latch to settle here, and at -10 mA cmp has only one state.
+Vdd vdd 0 {vdd}
+Ven ens 0 {vdd}
 Ren ens active 1k
 XCWA active 0 cparasitic c=100f
 
@@ -26,12 +52,12 @@ XBIAS active ready ib_ota ib_out ib_rep ib_cmp ib_drv vdd 0 bias
 XDRVLOAD ib_drv ib_drv vdd vdd sg13_hv_pmos w=10u l=0.9u ng=2
 Ccmp cmp 0 50f
 
-* LOAD RETURNED TO 1.25 V, PLUS A TRIANGLE FROM -10 TO +10 MA
+* LOAD RETURNED TO 1.25 V, PLUS THE RAMP
 Rl out ret 22
 Vret ret 0 1.25
 Cl out 0 20p
 Vramp out ramp 0
-Iramp ramp 0 pwl(0 0 1u 0 2u -10m 4u -10m 14u 10m 24u -10m)
+Iramp ramp 0 pwl(0 {i_start} {t_up_from} {up_from} {t_up_to} {up_to} {t_down_from} {down_from} {t_down_to} {down_to})
 
 * A tighter truncation limit, first-order integration and a 5 ns step ceiling, because runs
 * stopped with "timestep too small" at slow comparator decisions. A Newton iterate far from
@@ -39,15 +65,72 @@ Iramp ramp 0 pwl(0 0 1u 0 2u -10m 4u -10m 14u 10m 24u -10m)
 .option trtol=3 maxord=1
 
 .control
-tran 2n 24u 0 5n uic
-let half = v(vdd)[length(v(vdd))-1]/2
-meas tran iup find i(Vramp) when v(cmp)=$&half rise=1
-meas tran idown find i(Vramp) when v(cmp)=$&half fall=1
-let band_ma = (iup - idown)*1000
-let band_ok = abs(band_ma/11.2 - 1) le 0.25
-let band_up_ma = iup*1000
-let band_down_ma = idown*1000
-print band_ma band_ok band_up_ma band_down_ma
+save v(cmp) i(vramp)
+tran 2n $&t_down_to 0 5n
+
+let half = supply/2
+let ok = 1
+
+* SENTINELS
+let t_rise = -1
+let t_fall = -1
+let cmp_up_from = -1
+let cmp_up_to = -1
+let cmp_down_from = -1
+let iup = 1e3
+let idown = 1e3
+
+* EDGES
+meas tran t_rise when v(cmp)=$&half rise=1
+if t_rise < 0
+  echo "error: cmp did not rise"
+  let ok = 0
+  let t_rise = 0
+end
+meas tran t_fall when v(cmp)=$&half fall=1 td=$&t_rise
+if t_fall < 0
+  echo "error: cmp did not fall after it rose"
+  let ok = 0
+end
+
+* WINDOWS
+let rise_from = t_up_from + guard
+let fall_from = t_down_from + guard
+if t_rise < rise_from | t_rise > t_up_to
+  echo "error: upper trip point outside its slow window"
+  let ok = 0
+end
+if t_fall < fall_from | t_fall > t_down_to
+  echo "error: lower trip point outside its slow window"
+  let ok = 0
+end
+
+* LEVELS AT THE WINDOW EDGES
+meas tran cmp_up_from find v(cmp) at=$&t_up_from
+meas tran cmp_up_to find v(cmp) at=$&t_up_to
+meas tran cmp_down_from find v(cmp) at=$&t_down_from
+let cmp_end = v(cmp)[length(v(cmp)) - 1]
+if cmp_up_from < 0 | cmp_up_from > half | cmp_up_to < half | cmp_down_from < half | cmp_end > half
+  echo "error: cmp not at its level at a window edge"
+  let ok = 0
+end
+
+* BAND
+if ok = 1
+  meas tran iup find i(vramp) at=$&t_rise
+  meas tran idown find i(vramp) at=$&t_fall
+  if abs(iup) > 1 | abs(idown) > 1
+    echo "error: trip current not measured"
+    let ok = 0
+  end
+end
+if ok = 1
+  let band_ma = (iup - idown)*1000
+  let band_ok = abs(band_ma/11.2 - 1) le 0.25
+  let band_up_ma = iup*1000
+  let band_down_ma = idown*1000
+  print band_ma band_ok band_up_ma band_down_ma
+end
 rusage time
 .endc
 .end

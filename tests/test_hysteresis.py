@@ -1,0 +1,159 @@
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+DECK = ROOT / "benches" / "hysteresis.sp"
+VDD = 3.3
+FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$")
+FIGURES = {"iup", "idown", "band_ma", "band_ok", "band_up_ma", "band_down_ma"}
+
+
+def control_section():
+    text = DECK.read_text()
+    start, end = text.index(".control"), text.index(".endc") + len(".endc")
+    return text[start:end]
+
+
+def deck_lines(prefixes):
+    """The deck's own lines that start with one of prefixes, with their continuations."""
+    kept, keep = [], False
+    for line in DECK.read_text().splitlines():
+        if line.startswith(prefixes):
+            keep = True
+        elif not line.startswith("+"):
+            keep = False
+        if keep:
+            kept.append(line)
+    return "\n".join(kept)
+
+
+# TIMES ON THE DECK'S OWN RAMP
+# Brace expressions in the deck's parameters, so that the stand-in follows any change of window.
+
+def rising(current_ma):
+    """Time at which the rising ramp passes current_ma, in its fast or its slow part."""
+    amps = f"{current_ma}m"
+    return f"(({amps} < up_from) ? ({amps} - i_start)/fast : t_up_from + ({amps} - up_from)/slow)"
+
+
+def falling(current_ma):
+    amps = f"{current_ma}m"
+    return f"(({amps} > down_from) ? t_up_to + (up_to - {amps})/fast : t_down_from + (down_from - {amps})/slow)"
+
+
+def edges(start, times):
+    """cmp from start, toggling at each time with a 1 ns edge centred on it."""
+    level = start
+    points = [f"0 {level}"]
+    for time in times:
+        points.append(f"{{{time} - 0.5n}} {level}")
+        level = VDD - level
+        points.append(f"{{{time} + 0.5n}} {level}")
+    return "pwl(" + " ".join(points) + ")"
+
+
+def run(tmp_path, cmp_wave, drop_cmp=False):
+    """The deck's measures on its own ramp, with a stand-in for cmp."""
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not installed")
+    cmp = "" if drop_cmp else f"Vcmp cmp 0 {cmp_wave}"
+    deck = f"""hysteresis measures on stand-in waveforms
+.param vdd={VDD}
+{deck_lines((".param", ".csparam"))}
+Vdd vdd 0 {VDD}
+Rout out 0 100
+{deck_lines(("Vramp", "Iramp"))}
+{cmp}
+{control_section()}
+.end
+"""
+    path = tmp_path / "run.sp"
+    path.write_text(deck)
+    result = subprocess.run(["ngspice", "-b", str(path)], cwd=tmp_path, capture_output=True, text=True, timeout=120)
+    log = result.stdout + result.stderr
+    figures = {}
+    for line in log.splitlines():
+        match = FIGURE.match(line.strip())
+        if match and match[1] in FIGURES:
+            figures[match[1]] = float(match[2])
+    return figures, log
+
+
+# KNOWN ANSWERS
+
+def test_band_from_both_trip_points(tmp_path):
+    figures, log = run(tmp_path, edges(0, [rising(5.3), falling(-6.1)]))
+    assert "error" not in log.lower(), log
+    assert figures["band_up_ma"] == pytest.approx(5.3, abs=2e-3)
+    assert figures["band_down_ma"] == pytest.approx(-6.1, abs=2e-3)
+    assert figures["band_ma"] == pytest.approx(11.4, abs=4e-3)
+    assert figures["band_ok"] == 1
+
+
+@pytest.mark.parametrize("up_ma, down_ma, ok", [
+    (7.2, -7.6, 0),
+    (4.2, -4.0, 0),
+    (4.5, -4.0, 1),
+])
+def test_band_ok_against_its_window(tmp_path, up_ma, down_ma, ok):
+    figures, log = run(tmp_path, edges(0, [rising(up_ma), falling(down_ma)]))
+    assert "error" not in log.lower(), log
+    assert figures["band_ma"] == pytest.approx(up_ma - down_ma, abs=4e-3)
+    assert figures["band_ok"] == ok
+
+
+# MISSING OR SWAPPED EDGES
+
+def test_swapped_edges_print_no_figure(tmp_path):
+    figures, log = run(tmp_path, edges(VDD, [rising(5.3), falling(-6.1)]))
+    assert "error: " in log
+    assert not figures
+
+
+def test_missing_rise_prints_no_figure(tmp_path):
+    figures, log = run(tmp_path, edges(0, []))
+    assert "error: cmp did not rise" in log
+    assert not figures
+
+
+def test_missing_fall_prints_no_figure(tmp_path):
+    figures, log = run(tmp_path, edges(0, [rising(5.3)]))
+    assert "error: cmp did not fall after it rose" in log
+    assert not figures
+
+
+def test_missing_cmp_prints_no_figure(tmp_path):
+    figures, log = run(tmp_path, "", drop_cmp=True)
+    assert "error" in log.lower()
+    assert not figures
+
+
+def test_extra_edges_inside_a_window_print_no_figure(tmp_path):
+    figures, log = run(tmp_path, edges(0, [rising(5.3), rising(5.5), rising(5.7), falling(-6.1)]))
+    assert "error: " in log
+    assert not figures
+
+
+# TRIP POINTS OUTSIDE THE SLOW WINDOWS
+
+@pytest.mark.parametrize("wave, words", [
+    (lambda: edges(0, [rising(-1.0), falling(-6.1)]), "upper trip point outside its slow window"),
+    (lambda: edges(0, ["t_up_from + guard/2", falling(-6.1)]), "upper trip point outside its slow window"),
+    (lambda: edges(0, ["t_up_to + 50n", falling(-6.1)]), "upper trip point outside its slow window"),
+    (lambda: edges(0, [rising(5.3), falling(0.5)]), "lower trip point outside its slow window"),
+    (lambda: edges(0, [rising(5.3), "t_down_from + guard/2"]), "lower trip point outside its slow window"),
+])
+def test_trip_point_outside_its_window_prints_no_figure(tmp_path, wave, words):
+    figures, log = run(tmp_path, wave())
+    assert f"error: {words}" in log
+    assert not figures
+
+
+def test_fall_after_the_run_prints_no_figure(tmp_path):
+    figures, log = run(tmp_path, edges(0, [rising(5.3), "t_down_to + 50n"]))
+    assert "error: " in log
+    assert not figures

@@ -27,9 +27,18 @@ power-down and power-up of the whole circuit, one case a run
 * A switch counts as off below 0.6 V of gate drive, as in the hold bench. The inductor
 * counts as empty below 1 mA.
 .param vt_off=0.6 i_zero=1m
+
+* Case 1 ends after_active after active falls and case 4 after_ready after ready rises, unless
+* stop comes first. The fixed stop left 1.16 us after active at typ and 0.34 us after ready at
+* slow_hot, and up to 2 us of idle steps at the step ceiling elsewhere. Cases 2 and 3 always
+* run to stop, because out rings below ground late in the run (-14 mV 1.46 us after active
+* fell, fast_cold case 3).
+.param after_active=1.2u after_ready=0.4u
 .csparam case={case}
 .csparam rising={rising}
 .csparam stop={stop}
+.csparam after_active={after_active}
+.csparam after_ready={after_ready}
 .csparam supply={vdd}
 .csparam vt_off={vt_off}
 .csparam i_zero={i_zero}
@@ -83,10 +92,31 @@ Cl out 0 20p
 * The step ceiling is 0.7 ns as in the tracking deck. With 1 ns, fast_cold case 2 stopped
 * with timestep too small (doc/failures/bench-timestep-collapse.md).
 .control
-save v(out) v(en) i(vdd) i(vil) v(xdut.active) v(xdut.ready) v(xdut.xdrv.gp) v(xdut.xdrv.gn) v(xdut.xdrv.finished)
-tran 1n $&stop 0 0.7n uic
-
+save v(out) v(en) i(vdd) i(vil) v(xdut.active) v(xdut.ready) v(xdut.xdrv.gp) v(xdut.xdrv.gn) v(xdut.xdrv.finished) v(fired)
 let half = supply/2
+
+* END OF RUN
+* The run pauses at its last event and resumes for the span. ready counts only once en is
+* high, because the first iterate of the start lifts ready past half supply. A run whose
+* event never comes ends at stop, and the checks below name what is missing.
+let span = 0
+if case = 1
+  let span = after_active
+  stop when v(fired) > 0.5 when v(xdut.active) < $&half
+end
+if case = 4
+  let span = after_ready
+  stop when v(en) > $&half when v(xdut.ready) > $&half
+end
+tran 1n $&stop 0 0.7n uic
+let t_pause = time[length(time) - 1]
+if span > 0 & t_pause < 0.999*stop
+  let t_last = t_pause + span
+  delete all
+  stop when time > $&t_last
+  resume
+end
+
 let p_off = supply - vt_off
 let t_end = time[length(time) - 1]
 let ok = 1

@@ -37,8 +37,8 @@ def pwl(points):
 
 
 def run(tmp_path, case, waves, drop=()):
-    """The deck's measures on stand-in waveforms: a node each for out, en, the internal
-    nets of hilotrack, and current sources for the supply and inductor currents."""
+    """The deck's measures on stand-in waveforms: a node each for out, en, the enable latch,
+    the internal nets of hilotrack, and current sources for the supply and inductor currents."""
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not installed")
     driver = "\n".join(f"V{net} {net} 0 {pwl(waves[net])}" for net in ("gp", "gn", "finished") if net not in drop)
@@ -50,6 +50,7 @@ def run(tmp_path, case, waves, drop=()):
 Vdd vdd 0 {VDD}
 Isupply vdd 0 {pwl(waves["supply"])}
 Ven en 0 {pwl(waves["en"])}
+Vfired fired 0 {pwl(waves["fired"])}
 Vout out 0 {pwl(waves["out"])}
 Iil 0 lsense {pwl(waves["il"])}
 Vil lsense 0 0
@@ -84,6 +85,7 @@ def falling(gp_dip=2.5, gn_bump=0.4):
     out and the gates do what the figures must not see."""
     return {
         "en": [(0, VDD), (0.6e-6, VDD), (0.602e-6, 0)],
+        "fired": [(0, 0), (0.6e-6, 0), (0.602e-6, 1)],
         "out": [(0, 1.5), (0.2e-6, 1.5), (0.3e-6, 4.0), (0.4e-6, 1.5), (2.9e-6, 1.5), (3.0e-6, -0.12),
                 (3.1e-6, 1.5), (3.4e-6, 1.5), (3.5e-6, 3.45), (3.6e-6, 0)],
         "il": [(0, 50e-3), (0.6e-6, 50e-3), (2.6e-6, 0)],
@@ -102,6 +104,7 @@ def rising():
     PMOS gate at 2.6 us."""
     return {
         "en": [(0, 0), (0.1e-6, 0), (0.102e-6, VDD)],
+        "fired": [(0, 0)],
         "out": [(0, 0), (0.1e-6, 0), (0.3e-6, 1.4), (0.4e-6, 1.25), (0.9e-6, 1.25), (1.0e-6, -0.05), (1.1e-6, 1.25)],
         "il": [(0, 0)],
         "supply": [(0, 5e-3)],
@@ -160,6 +163,55 @@ def test_early_drive_takes_the_worse_gate(tmp_path):
     waves["gn"] = [(0, 0), (1.5e-6, 0), (1.51e-6, 0.45), (1.52e-6, 0), (2.45e-6, 0), (2.452e-6, VDD)]
     figures, _ = run(tmp_path, 4, waves)
     assert figures["early_drive_v"] == pytest.approx(0.45, abs=1e-3)
+
+
+# END OF RUN
+
+def test_loaded_case_ends_after_active_falls(tmp_path):
+    """active falls at 2.001 us, so the run ends at 3.2 us, ahead of the supply step at
+    3.4 us and the gate and out disturbances from 3.5 us that a run to stop would see."""
+    waves = falling()
+    waves["il"] = [(0, 50e-3), (0.6e-6, 50e-3), (1.5e-6, 0)]
+    waves["finished"] = [(0, 0), (1.6e-6, 0), (1.602e-6, VDD)]
+    waves["active"] = [(0, VDD), (2.0e-6, VDD), (2.002e-6, 0)]
+    waves["supply"] = [(0, 80e-3), (2.0e-6, 80e-3), (2.05e-6, 25e-6), (3.4e-6, 25e-6), (3.45e-6, 1e-3)]
+    waves["out"] = [(0, 1.5), (2.0e-6, 1.5), (2.1e-6, -0.12), (2.2e-6, 1.5), (3.4e-6, 1.5), (3.5e-6, 3.45),
+                    (3.6e-6, 0)]
+    waves["gp"] = [(0, VDD), (1.5e-6, VDD), (1.505e-6, 0), (1.51e-6, VDD), (3.8e-6, VDD), (3.81e-6, 2.5),
+                   (3.82e-6, VDD)]
+    waves["gn"] = [(0, 0), (1.45e-6, 0), (1.46e-6, VDD), (1.47e-6, 0), (4.0e-6, 0), (4.01e-6, 0.4), (4.02e-6, 0)]
+    figures, log = run(tmp_path, 1, waves)
+    assert "error" not in log.lower(), log
+    assert figures["residual_ma"] == pytest.approx(0.025, rel=1e-3)
+    assert figures["out_min_v"] == pytest.approx(-0.12, abs=1e-3)
+    assert figures["out_max_v"] == pytest.approx(1.5, abs=1e-3)
+    assert figures["late_drive_v"] == pytest.approx(0, abs=1e-3)
+    assert figures["active_fall_us"] == pytest.approx(1.4, abs=2e-3)
+
+
+def test_rising_case_ends_after_ready(tmp_path):
+    """ready rises at 2.401 us, so the run ends at 2.8 us, ahead of the out spike at 2.9 us."""
+    waves = rising()
+    waves["out"] = waves["out"] + [(2.85e-6, 1.25), (2.9e-6, 3.0), (2.95e-6, 1.25)]
+    figures, log = run(tmp_path, 4, waves)
+    assert "error" not in log.lower(), log
+    assert figures["out_max_v"] == pytest.approx(1.4, abs=1e-3)
+    assert figures["ready_us"] == pytest.approx(2.3, abs=2e-3)
+
+
+def test_unloaded_falling_case_runs_to_stop(tmp_path):
+    """Cases 2 and 3 run to stop at 2.2 us whatever active does, so out at 2.15 us is seen."""
+    waves = falling()
+    waves["il"] = [(0, 50e-3), (0.6e-6, 50e-3), (1.0e-6, 0)]
+    waves["finished"] = [(0, 0), (1.1e-6, 0), (1.102e-6, VDD)]
+    waves["active"] = [(0, VDD), (1.2e-6, VDD), (1.202e-6, 0)]
+    waves["supply"] = [(0, 80e-3), (1.2e-6, 80e-3), (1.25e-6, 25e-6)]
+    waves["out"] = [(0, 1.5), (1.2e-6, 1.5), (2.1e-6, 0.2), (2.15e-6, -0.05), (2.2e-6, 0.1)]
+    waves["gp"] = [(0, VDD)]
+    waves["gn"] = [(0, 0)]
+    figures, log = run(tmp_path, 2, waves)
+    assert "error" not in log.lower(), log
+    assert figures["out_min_v"] == pytest.approx(-0.05, abs=1e-3)
 
 
 # MISSING EVENTS

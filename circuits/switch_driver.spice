@@ -47,6 +47,18 @@ XMP2 top b vdd vdd sg13_hv_pmos w={wp} l=0.45u ng=1 m=1
 XMP3 y c top vdd sg13_hv_pmos w={wp} l=0.45u ng=1 m=1
 .ends switch_driver_aoi21
 
+* y = not(a b c + d)
+.subckt switch_driver_aoi31 a b c d y vdd vss wn=3u wp=5u
+XMN1 y a mid1 vss sg13_hv_nmos w={wn} l=0.45u ng=1 m=1
+XMN2 mid1 b mid2 vss sg13_hv_nmos w={wn} l=0.45u ng=1 m=1
+XMN3 mid2 c vss vss sg13_hv_nmos w={wn} l=0.45u ng=1 m=1
+XMN4 y d vss vss sg13_hv_nmos w={wn} l=0.45u ng=1 m=1
+XMP1 top a vdd vdd sg13_hv_pmos w={wp} l=0.45u ng=1 m=1
+XMP2 top b vdd vdd sg13_hv_pmos w={wp} l=0.45u ng=1 m=1
+XMP3 top c vdd vdd sg13_hv_pmos w={wp} l=0.45u ng=1 m=1
+XMP4 y d top vdd sg13_hv_pmos w={wp} l=0.45u ng=1 m=1
+.ends switch_driver_aoi31
+
 * y = not(a b + c d)
 .subckt switch_driver_aoi22 a b c d y vdd vss wn=2u wp=5u
 XMN1 y a mid1 vss sg13_hv_nmos w={wn} l=0.45u ng=1 m=1
@@ -58,12 +70,6 @@ XMP2 top b vdd vdd sg13_hv_pmos w={wp} l=0.45u ng=1 m=1
 XMP3 y c top vdd sg13_hv_pmos w={wp} l=0.45u ng=1 m=1
 XMP4 y d top vdd sg13_hv_pmos w={wp} l=0.45u ng=1 m=1
 .ends switch_driver_aoi22
-
-.subckt switch_driver_xor2 a b y vdd vss
-Xinva a a_b vdd vss switch_driver_inv
-Xinvb b b_b vdd vss switch_driver_inv
-Xaoi a b a_b b_b y vdd vss switch_driver_aoi22
-.ends switch_driver_xor2
 
 * Non-inverting RC delay. The second inverter has a long channel to limit
 * crowbar current on the slow edge.
@@ -79,6 +85,12 @@ Xout rc y vdd vss switch_driver_inv wn=1u wp=2.5u lnmos=0.6u lpmos=0.6u
 Xq reset q_b q vdd vss switch_driver_nor2
 Xqb set q q_b vdd vss switch_driver_nor2
 .ends switch_driver_latch
+
+* Set-reset latch, reset wins, set by a and b and c
+.subckt switch_driver_latch_and a b c reset q q_b vdd vss
+Xq reset q_b q vdd vss switch_driver_nor2
+Xqb a b c q q_b vdd vss switch_driver_aoi31
+.ends switch_driver_latch_and
 
 * DRIVER
 
@@ -100,15 +112,15 @@ Xrun2 run_b run vdd vss switch_driver_inv wn=2u wp=5u
 
 * OUTPUT STATE
 * A forced state overrides cmp. force_low clears it and force_high sets it.
-Xstate cmp_buf force_low_b force_high state_b vdd vss switch_driver_aoi21
+Xstate cmp_buf force_low_b force_high state_b vdd vss switch_driver_aoi21 wn=2.8u wp=7u $ state_b also drives the restart gate
 Xstate2 state_b state vdd vss switch_driver_inv wn=3u wp=7.5u
 
 * HOLD TIMER RESTART
 * Every edge of state, forced ones included, gives a short reset pulse.
 Xedge_delay state state_late vdd vss switch_driver_delay rl=120u cw=8u
-Xedge state state_late edge vdd vss switch_driver_xor2
-Xedge2 edge restart_b vdd vss switch_driver_inv
-Xedge3 restart_b restart vdd vss switch_driver_inv wn=4u wp=10u
+Xlate state_late state_late_b vdd vss switch_driver_inv
+Xedge state state_late_b state_b state_late restart_b vdd vss switch_driver_aoi22 $ XNOR, low in the pulse
+Xedge2 restart_b restart vdd vss switch_driver_inv wn=4u wp=10u
 
 * HOLD TIMER RAMP
 * The threshold is half of the supply that charges the ramp, so only RC sets t_hold.
@@ -137,14 +149,9 @@ Xexp2 expired_b expired vdd vss switch_driver_inv
 * FORCED PULSE
 * The forced state is the opposite of the held one. Each latch locks out the other,
 * so the edge caused by a forced pulse cannot set its twin.
-Xsetl expired state force_high_b set_low_b vdd vss switch_driver_nand3
-Xsetl2 set_low_b set_low vdd vss switch_driver_inv
-Xseth expired state_b force_low_b set_high_b vdd vss switch_driver_nand3
-Xseth2 set_high_b set_high vdd vss switch_driver_inv
-Xlatchl set_low pulse_done force_low force_low_b vdd vss switch_driver_latch
-Xlatchh set_high pulse_done force_high force_high_b vdd vss switch_driver_latch
-Xforce force_low_b force_high_b forced vdd vss switch_driver_nand2
-Xforce2 forced forced_b vdd vss switch_driver_inv
+Xlatchl expired state force_high_b pulse_done force_low force_low_b vdd vss switch_driver_latch_and
+Xlatchh expired state_b force_low_b pulse_done force_high force_high_b vdd vss switch_driver_latch_and
+Xforce force_low force_high forced_b vdd vss switch_driver_nor2
 
 * PULSE WIDTH
 * The ramp charges from vdd through rppd and is compared with vdd/2 from a divider of the

@@ -13,3 +13,5 @@ The XOR output was named and used as an active-low signal and passed through a s
 ## Fix
 
 The XOR output now drives the reset NMOS through two inverters, the second sized for the 20 um reset device. The first run after the change gave forced pulses spaced 870 ns at typ, with the timer restarted at both edges of each pulse.
+
+The XOR and the first inverter were later merged into one AOI22 that forms the XNOR of the state and its delayed copy, low during the pulse, so a single inverter sized for the reset device follows it. t_hold moved by 0.3 ns or less at every corner.

@@ -151,7 +151,7 @@ The total fell from 20,986 s in the run of commit f17bee6. Benches that the line
 | signoff/hilotrack.toml | models | every locked row of the whole circuit at the five corners, the project's own rows and the bias fault. ota, output_stage, replica_sense and comparator are simulated from build/merged |
 | signoff/hilotrack_core.toml | analog | DRC and LVS of the four drawn cells, the 1-dB bandwidth and the peaking at 220 ohm on Magic's own extraction at the five corners, and the layout fault |
 
-Magic extracts one transistor per finger (895 in the four cells, against 94 in the schematics). layout/merge.py writes identical fingers back as one device with m copies, which keeps every capacitor and leaves 189 transistors, and signoff accepts these netlists through its `extracted` key. The bandwidth row of the core configuration is judged on Magic's own netlists.
+Magic extracts one transistor per finger (895 in the four cells, against 94 in the schematics). layout/merge.py writes identical fingers back as one device with m copies, which keeps every capacitor and leaves 194 transistors. It leaves out the 31 dummies whose four terminals share one net, because they carry no current and no charge, so 163 are simulated (the tracking figures at typ are identical to the printed digit with and without them). signoff accepts these netlists through its `extracted` key. The bandwidth row of the core configuration is judged on Magic's own netlists.
 
 ## Blocks
 
@@ -195,7 +195,9 @@ The picture is made by layout/picture.py (`make picture`) from the GDS of `make 
 | dead_time | benches/dead_time.sp | dead_time_ns at one cmp edge each way, short enough for mismatch samples |
 | power_down | benches/power_down.sp | out_min_v and out_to_vdd_v in every case, residual_ma, active_fall_us, active_lag_ns and late_drive_v when en falls at the peak inductor current with 22 ohm (case 1) or at either band edge with no load (cases 2 and 3), early_drive_v when en rises with no load (case 4) |
 
-The ripple is taken as the largest deviation of out - 2 env from its fit by the DC term and the first three envelope harmonics, over 8 to 12 us. The transient benches of the whole circuit start from zero with the supply ramping, so no DC operating point of the driver's latches is solved. The power_down deck starts with the supply on and the bias ready timer charged, so the driver switches within 0.1 us, with out at twice the envelope and, in case 1, the inductor near its peak current. Steps are held short, because a Newton iterate far from the solution can carry a NaN out of the kit's PSP model and stop the run (doc/failures/bench-timestep-collapse.md). The tracking deck has a 0.7 ns step ceiling and 0.5 ns for the 250 kHz case, the quiescent and power_down decks 1 ns, and the hysteresis deck 5 ns with first-order integration.
+The ripple is taken as the largest deviation of out - 2 env from its fit by the DC term and the first three envelope harmonics, over 4 to 8 us. The transient benches of the whole circuit (tracking, quiescent, power_down) start near their steady state: the supply on, en high, the bias ready timer charged, out at twice the envelope and the inductor at about its current at that instant. They run from zero with uic, so no DC operating point of the driver's latches is solved, and the driver switches within 0.1 us. The tracking run starts with 35 mA in the inductor (33.6 mA at typ at the start of an envelope period), takes the error from 4 us and the other figures over 4 to 8 us, and ends at 8 us. The bias's start from zero, on supply ramps and an enable step, is judged by the startup bench, and the whole circuit's start on en rising by power_down case 4. Steps are held short, because a Newton iterate far from the solution can carry a NaN out of the kit's PSP model and stop the run (doc/failures/bench-timestep-collapse.md). The tracking and power_down decks have a 0.7 ns step ceiling and 0.5 ns for the 250 kHz case, the quiescent deck 1 ns, and the hysteresis deck 5 ns with first-order integration.
+
+The hysteresis deck starts from its operating point at -10 mA, where cmp can only be low, and ramps the load current at 20 mA/us between two windows (2.5 to 8.5 mA and -8.5 to -2.5 mA), through which it ramps at 1 mA/us. A trip point outside its window, or within 200 ns of the window opening, fails the run. The comparator's delay of 27 to 48 ns over the corners widens the band by 0.05 to 0.10 mA at that slope, under 0.9% of 11.2 mA. The quiescent deck averages the supply current over whole switching cycles, from the first rising edge of lx after 0.5 us to the last one, because a fixed window over the idle switching at about 1 MHz read up to 0.04 mA off.
 
 ## Model
 
@@ -206,7 +208,7 @@ model/hilotrack_model.py is a time-step model of the whole circuit on a 1 ns gri
 - the linear stage as its gain and a first-order lag, plus an output error that depends on the linear stage's current, the static error and an inductance, both read against that current, so the class-AB crossover enters as it is measured
 - the supply current as the class-AB PMOS current (with the product of the two output currents held at the idle current squared), the PMOS switch current, the charge of one switching cycle at each turn-on, and the rest of the quiescent current
 
-Its figures are taken by the functions of benches/tracking_figures.py, so the model and the transistors are measured the same way. f_sw is the count of rising edges of lx over 8 to 12 us, two whole envelope periods, on both sides. The switching locks to the envelope, so this count is exact, and a model on the wrong plateau misses by 25% or more. The output noise is an estimate from .noise of the linear stage, integrated from 1 kHz to 20 MHz. The ngspice devices are silent in a transient, so the switching adds nothing to it.
+Its figures are taken by the functions of benches/tracking_figures.py, so the model and the transistors are measured the same way. f_sw is the count of rising edges of lx over 4 to 8 us, two whole envelope periods, on both sides, and the model starts with the tracking deck's inductor current. The switching locks to the envelope, so this count is exact, and a model on the wrong plateau misses by 25% or more. The output noise is an estimate from .noise of the linear stage, integrated from 1 kHz to 20 MHz. The ngspice devices are silent in a transient, so the switching adds nothing to it.
 
 The model takes its parameters at each corner from block benches that it runs itself through $SIGNOFF_HEADER and $SIGNOFF_NETLIST (model/bench.py):
 

@@ -63,3 +63,7 @@ With a 1 ns ceiling, 19 of the 20 runs at the five corners completed, in 85 to 2
 | 1 ns ceiling, trtol = 3 | completes | 144 |
 
 The two that completed agree within 0.1% in every figure. The deck now has a 0.7 ns ceiling, as the tracking deck does.
+
+## Starts near steady state
+
+The tracking, quiescent and linear_response decks later moved to a start with the supply on from t = 0 (uic, the bias ready timer charged where the driver is in the deck), and the hysteresis deck to a start from its operating point at -10 mA. The step ceilings, trtol and the integration order of each deck were kept as above. Every run of these decks at the five corners, and the 20 hysteresis samples at slow_cold, completed with them. The hysteresis deck was also tried with uic and .ic on out and active, which took 4,025 accepted and 3,713 rejected points in its first 1.5 us against 309 from the operating point, so the operating point was kept.

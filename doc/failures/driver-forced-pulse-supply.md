@@ -78,3 +78,5 @@ The tracking testbench at typ (`signoff sim signoff/hilotrack.toml tracking --co
 ## Margins
 
 The three forced-pulse rows and the ff, 3.6 V, 85 C, wcs crossing are met by at least 0.9 ns (40.92 ns at fast_cold with 3.0 V, 58.95 ns at the crossing). fast_hot at 3.0 V, which no row holds, is met by only 0.26 ns. Over every case run, the pulse spans 39.78 to 59.34 ns, which is 1.49:1 against the window's 1.5:1. So an rppd and cap_cmim timing with these gates has under 1% left to share between centring, mismatch and extraction, and slow MOS with bcs passives at 85 C stays 0.22 ns short. Mismatch has not been run on the hold testbench. A wider margin needs a capacitor that spreads less than the MIM, or a trim.
+
+With the restart and forced-pulse logic rebuilt with fewer transistors, the pulse grew by 0.14 to 0.28 ns at every case, and ss, 3.0 V, 85 C with bcs passives now reads 40.06 ns (runs/crossed_corners.txt). The crossing is met by 0.06 ns, which is no margin for mismatch or extraction, so the remedy above still stands.

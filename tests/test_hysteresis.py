@@ -1,34 +1,23 @@
-import re
-import shutil
-import subprocess
+import sys
 from pathlib import Path
 
 import pytest
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import stand_in  # noqa: E402
+
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "hysteresis.sp"
 VDD = 3.3
-FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$")
 FIGURES = {"iup", "idown", "band_ma", "band_ok", "band_up_ma", "band_down_ma"}
 
 
 def control_section():
-    text = DECK.read_text()
-    start, end = text.index(".control"), text.index(".endc") + len(".endc")
-    return text[start:end]
+    return stand_in.control_section(DECK)
 
 
 def deck_lines(prefixes):
-    """The deck's own lines that start with one of prefixes, with their continuations."""
-    kept, keep = [], False
-    for line in DECK.read_text().splitlines():
-        if line.startswith(prefixes):
-            keep = True
-        elif not line.startswith("+"):
-            keep = False
-        if keep:
-            kept.append(line)
-    return "\n".join(kept)
+    return stand_in.deck_lines(DECK, prefixes)
 
 
 # TIMES ON THE DECK'S OWN RAMP
@@ -58,8 +47,6 @@ def edges(start, times):
 
 def run(tmp_path, cmp_wave, drop_cmp=False):
     """The deck's measures on its own ramp, with a stand-in for cmp."""
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not installed")
     cmp = "" if drop_cmp else f"Vcmp cmp 0 {cmp_wave}"
     deck = f"""hysteresis measures on stand-in waveforms
 .param vdd={VDD}
@@ -71,16 +58,7 @@ Rout out 0 100
 {control_section()}
 .end
 """
-    path = tmp_path / "run.sp"
-    path.write_text(deck)
-    result = subprocess.run(["ngspice", "-b", str(path)], cwd=tmp_path, capture_output=True, text=True, timeout=120)
-    log = result.stdout + result.stderr
-    figures = {}
-    for line in log.splitlines():
-        match = FIGURE.match(line.strip())
-        if match and match[1] in FIGURES:
-            figures[match[1]] = float(match[2])
-    return figures, log
+    return stand_in.run(tmp_path, deck, FIGURES)
 
 
 # KNOWN ANSWERS

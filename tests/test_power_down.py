@@ -1,46 +1,31 @@
-import re
-import shutil
-import subprocess
+import sys
 from pathlib import Path
 
 import pytest
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import stand_in  # noqa: E402
+from stand_in import pwl  # noqa: E402
+
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "power_down.sp"
 VDD = 3.3
-FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$")
 FIGURES = {"out_min_v", "out_max_v", "out_to_vdd_v", "il_fall_ma", "il_active_ma", "active_fall_us", "active_lag_ns",
            "residual_ma", "late_drive_v", "ready_us", "start_ns", "early_drive_v"}
 
 
 def control_section():
-    text = DECK.read_text()
-    start, end = text.index(".control"), text.index(".endc") + len(".endc")
-    return text[start:end]
+    return stand_in.control_section(DECK)
 
 
 def parameters():
     """The deck's own .param and .csparam lines, with their continuations."""
-    kept, keep = [], False
-    for line in DECK.read_text().splitlines():
-        if line.startswith((".param", ".csparam")):
-            keep = True
-        elif not line.startswith("+"):
-            keep = False
-        if keep:
-            kept.append(line)
-    return "\n".join(kept)
-
-
-def pwl(points):
-    return "pwl(" + " ".join(f"{time:g} {value:g}" for time, value in points) + ")"
+    return stand_in.deck_lines(DECK, (".param", ".csparam"))
 
 
 def run(tmp_path, case, waves, drop=()):
     """The deck's measures on stand-in waveforms: a node each for out, en, the enable latch,
     the internal nets of hilotrack, and current sources for the supply and inductor currents."""
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not installed")
     driver = "\n".join(f"V{net} {net} 0 {pwl(waves[net])}" for net in ("gp", "gn", "finished") if net not in drop)
     top = "\n".join(f"V{net} {net} 0 {pwl(waves[net])}" for net in ("active", "ready") if net not in drop)
     deck = f"""power_down measures on stand-in waveforms
@@ -65,16 +50,7 @@ XDUT 0 stand_in_top
 {control_section()}
 .end
 """
-    path = tmp_path / "run.sp"
-    path.write_text(deck)
-    result = subprocess.run(["ngspice", "-b", str(path)], cwd=tmp_path, capture_output=True, text=True, timeout=120)
-    log = result.stdout + result.stderr
-    figures = {}
-    for line in log.splitlines():
-        match = FIGURE.match(line.strip())
-        if match and match[1] in FIGURES:
-            figures[match[1]] = float(match[2])
-    return figures, log
+    return stand_in.run(tmp_path, deck, FIGURES)
 
 
 # STAND-IN WAVEFORMS

@@ -1,35 +1,28 @@
-import re
-import shutil
-import subprocess
+import sys
 from pathlib import Path
 
 import pytest
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import stand_in  # noqa: E402
+from stand_in import pwl  # noqa: E402
+
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "quiescent.sp"
 VDD = 3.3
-FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$")
 FIGURES = {"idd_ma", "out_v"}
 
 
 def control_section():
-    text = DECK.read_text()
-    start, end = text.index(".control"), text.index(".endc") + len(".endc")
-    return text[start:end]
+    return stand_in.control_section(DECK)
 
 
 def parameters():
     return "\n".join(line for line in DECK.read_text().splitlines() if line.startswith((".param", ".csparam")))
 
 
-def pwl(points):
-    return "pwl(" + " ".join(f"{time:g} {value:g}" for time, value in points) + ")"
-
-
 def run(tmp_path, waves, stop=4.35e-6, settle=1.1e-6, cycles=2, drop=()):
     """The deck's measures on stand-in waveforms for lx, out and the supply current."""
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not installed")
     supply = "Vsupply" if "vdd" in drop else "Vdd"
     lx = "" if "lx" in drop else f"Vlx lx 0 {pwl(waves['lx'])}"
     deck = f"""quiescent measures on stand-in waveforms
@@ -43,16 +36,7 @@ Vout out 0 {pwl(waves["out"])}
 {control_section()}
 .end
 """
-    path = tmp_path / "run.sp"
-    path.write_text(deck)
-    result = subprocess.run(["ngspice", "-b", str(path)], cwd=tmp_path, capture_output=True, text=True, timeout=120)
-    log = result.stdout + result.stderr
-    figures = {}
-    for line in log.splitlines():
-        match = FIGURE.match(line.strip())
-        if match and match[1] in FIGURES:
-            figures[match[1]] = float(match[2])
-    return figures, log
+    return stand_in.run(tmp_path, deck, FIGURES)
 
 
 # STAND-IN WAVEFORMS

@@ -171,17 +171,10 @@ def line_of(device):
     return " ".join(words)
 
 
-def shorted(device):
-    """A device with its four terminals on one net carries no current and no charge."""
-    return device.d == device.g == device.s == device.b
-
-
 def merge(text, title):
     outside, header, elements, footer = read(text)
     groups, order = {}, []
     for element in elements:
-        if isinstance(element, Mos) and shorted(element):
-            continue
         if isinstance(element, Mos):
             element = oriented(element)
             key = element.key()
@@ -219,7 +212,7 @@ def main(argv=None):
             return 1
         with open(os.path.join(args.to, f"{cell}.spice"), "w") as file:
             file.write(merged)
-        print(f"{cell}: {before} MOS devices merged into {after}, those with all four terminals on one net left out")
+        print(f"{cell}: {before} MOS devices merged into {after}")
     return 0
 
 

@@ -35,7 +35,7 @@ def junction(device, node, key):
 
 def test_fingers_become_copies():
     _, devices, _, before, after = merged("merge_fingers.spice")
-    assert (before, after) == (14, 8)
+    assert (before, after) == (14, 9)
     device = find(devices, "a", "g", "vss", "vss")
     assert (device.w, device.ng, device.m) == (pytest.approx(2e-6), 1, 3)
     assert junction(device, "a", "a") == pytest.approx(0.38e-12)
@@ -53,15 +53,11 @@ def test_fingered_devices_keep_their_ng():
     assert find(devices, "a", "g", "b", "vss", w=4e-6, ng=1).m == 1
 
 
-def test_dummies_merge():
+def test_dummies_merge_and_keep_their_area():
     _, devices, _, _, _ = merged("merge_fingers.spice")
-    assert find(devices, "b", "b", "b", "vss").m == 2
-
-
-def test_devices_on_one_net_are_left_out():
-    _, devices, _, _, _ = merged("merge_fingers.spice")
-    assert not [device for device in devices if device.d == device.g == device.s == device.b]
-    assert find(devices, "b", "b", "b", "vss").b == "vss"
+    device = find(devices, "vss", "vss", "vss", "vss")
+    assert device.m == 2
+    assert device.m * (device.values["as"] + device.values["ad"]) == pytest.approx(12.5e-12 + 1.36e-12)
 
 
 def test_zero_area_is_not_left_to_the_kit():

@@ -151,7 +151,7 @@ The total fell from 20,986 s in the run of commit f17bee6. Benches that the line
 | signoff/hilotrack.toml | models | every locked row of the whole circuit at the five corners, the project's own rows and the bias fault. ota, output_stage, replica_sense and comparator are simulated from build/merged |
 | signoff/hilotrack_core.toml | analog | DRC and LVS of the four drawn cells, the 1-dB bandwidth and the peaking at 220 ohm on Magic's own extraction at the five corners, and the layout fault |
 
-Magic extracts one transistor per finger (895 in the four cells, against 94 in the schematics). layout/merge.py writes identical fingers back as one device with m copies, which keeps every capacitor and leaves 194 transistors. It leaves out the 31 dummies whose four terminals share one net, because they carry no current and no charge, so 163 are simulated (the tracking figures at typ are identical to the printed digit with and without them). signoff accepts these netlists through its `extracted` key. The bandwidth row of the core configuration is judged on Magic's own netlists.
+Magic extracts one transistor per finger (895 in the four cells, against 94 in the schematics). layout/merge.py writes identical fingers back as one device with m copies, which keeps every capacitor and leaves 194 transistors. The 31 dummies whose four terminals share one net stay in, although they carry no current and no charge, because each takes a mismatch draw and leaving them out changes which draws the other devices get (doc/failures/class-ab-idle-spread.md). signoff accepts these netlists through its `extracted` key. The bandwidth row of the core configuration is judged on Magic's own netlists.
 
 ## Blocks
 

@@ -73,3 +73,9 @@ A fifth step (build/w5) was tried and not kept:
 - Stack copies of 1/100 (XMSA 6 um, XMSC 12 um), for 2.46 mA without mismatch.
 
 It brought the sum of the terms from 0.16 to 0.13 mA and the corner spread without mismatch to 2.01 (slow_hot) to 3.25 mA (fast_cold), and kept the loop rows (62.7 degrees and 17.5 MHz the worst on the extracted core). The samples on the extracted core, however, read 2.229 to 2.767 mA (sigma 0.163, `signoff sim signoff/hilotrack.toml linear_dc --corner typ -j 1 --out build/xw5`), one sample above the row. The quiescent run on the schematic stopped at 4.87 us with "timestep too small" (`signoff sim signoff/hilotrack.toml quiescent --corner typ --schematic -j 1 --out build/q5`), so that row could not be measured. We kept the w4 sizes, which pass both rows on both netlists. With no single device above 0.06 mA in the w5 sum, the next steps are the OTA's reference mirror (XMREF, XMTAIL, XMPB1) at L = 1.8 um and the w5 changes together.
+
+## The same circuit with other draws
+
+The merged extraction was tried without its 31 dummies whose four terminals share one net. They carry no current and no charge, and the tracking figures at typ were identical to the printed digit without them. Each of them takes a mismatch draw, though, so leaving them out changes the draw of every device after them. In the clean-clone run of that netlist the 20 samples at typ read 3.538 to 4.546 mA (sigma 0.261 mA), and two of them fell outside the row's 3.61 to 4.51 mA. With the dummies in, the same seeds give 3.798 to 4.452 mA (sigma 0.153 mA, `signoff sim signoff/hilotrack.toml linear_dc --corner typ --samples 20`).
+
+So the row passes on the draws it happens to get, as the even chance above says. The dummies stay in the merged netlists, because a change made to save simulation time must not change which samples a row sees. The spread itself needs the design steps named above.

@@ -16,51 +16,51 @@ The core (ota, output_stage, replica_sense, comparator) is drawn by one gdstk sc
 
 ## Results
 
-Every figure in the first three tables comes from one `make check` run on a clean clone of commit 89112bc, 2026-12-21, on 8 cores. ota, output_stage, replica_sense and comparator are simulated from their extraction with the fingers of each array merged (build/merged), and switch_driver and bias from their schematics. The tracking figures use the test waveform 0.625 + 0.5 sin(2 pi 500 kHz t) V into 22 ohm with 20 pF, trim at mid-code 100. The run ended in SIGNOFF PASS for signoff/hilotrack_core.toml and SIGNOFF PASS for signoff/hilotrack.toml. The datasheet (doc/datasheet.md) gives the same run as min, typ and max with the model's figures.
+Every figure in the first three tables comes from one `make check` run on a clean clone of commit e4dde4b, 2026-12-21, on 8 cores. ota, output_stage, replica_sense and comparator are simulated from their extraction with the fingers of each array merged (build/merged), and switch_driver and bias from their schematics. The tracking figures use the test waveform 0.625 + 0.5 sin(2 pi 500 kHz t) V into 22 ohm with 20 pF, trim at mid-code 100, from a start near steady state (see Benches). The run ended in SIGNOFF PASS for signoff/hilotrack_core.toml and SIGNOFF PASS for signoff/hilotrack.toml. The datasheet (doc/datasheet.md) gives the same run as min, typ and max with the model's figures.
 
 | Row | Limit | typ | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|---|
-| Buck share of the load current (%) | at least 50 | 69.3 | 61.1 | 60.8 | 79.3 | 78.9 |
-| Tracking error, peak (mV) | at most 50 | 17.8 | 16.9 | 24.7 | 12.0 | 18.0 |
-| Efficiency (%) | at least 45 | 54.1 | 58.6 | 59.0 | 49.5 | 50.0 |
+| Buck share of the load current (%) | at least 50 | 69.4 | 61.3 | 61.0 | 79.3 | 78.9 |
+| Tracking error, peak (mV) | at most 50 | 17.8 | 16.9 | 24.7 | 11.9 | 17.9 |
+| Efficiency (%) | at least 45 | 54.1 | 58.6 | 59.0 | 49.6 | 49.9 |
 | Average f_sw (MHz) | 0.5 to 2 | 1.0 | 1.0 | 1.0 | 1.5 | 1.5 |
 | Model against transistors, average f_sw (%) | at most 15 | 0 | 0 | 0 | 0 | 0 |
 | 1-dB bandwidth, 22 ohm (MHz) | at least 10 | 20.3 | 18.6 | 13.0 | 33.4 | 22.9 |
 | 1-dB bandwidth on Magic's own extraction (MHz) | at least 10 | 20.3 | 18.6 | 13.0 | 33.3 | 22.9 |
 | Phase margin, 22 ohm (deg) | at least 50 | 78.9 | 83.2 | 82.1 | 75.3 | 75.0 |
-| Phase margin, 220 ohm (deg) | at least 50 | 68.4 | 73.9 | 72.0 | 65.5 | 60.7 |
+| Phase margin, 220 ohm (deg) | at least 50 | 68.4 | 73.9 | 71.9 | 65.5 | 60.7 |
 | Bias start-up, worst case (us) | at most 5 | 0.11 | 0.13 | 0.13 | 0.09 | 0.10 |
 | Output ripple at f_sw (mV, stretch) | at most 10 | 5.6 | 5.3 | 8.9 | 3.2 | 5.7 |
 | LTE efficiency, model (%, stretch) | at least 50 | 46.4 | 49.1 | 49.3 | 43.4 | 43.8 |
 | Phase margin, 20 pF and no load (deg) | at least 45 | 60.4 | 60.5 | 62.3 | 59.8 | 54.2 |
 | Closed-loop peaking, 220 ohm (dB) | at most 2 | 0.01 | 0.00 | 0.00 | 0.20 | 0.39 |
-| Closed-loop peaking, 220 ohm, Magic's own extraction (dB) | at most 2 | 0.01 | 0.00 | 0.00 | 0.20 | 0.39 |
+| Closed-loop peaking, 220 ohm, Magic's own extraction (dB) | at most 2 | 0.01 | 0.00 | 0.00 | 0.21 | 0.39 |
 | Dead time, shorter transition (ns) | 3 to 6 | 4.1 | 4.9 | 5.1 | 3.3 | 3.5 |
-| Forced pulse (ns) | 40 to 60 | 49.1 | 57.6 | 56.5 | 41.7 | 41.4 |
+| Forced pulse (ns) | 40 to 60 | 49.3 | 57.8 | 56.8 | 41.9 | 41.6 |
 | Driver delay, cmp to lx (ns) | at most 25 | 5.9 | 6.7 | 7.5 | 4.6 | 5.2 |
-| Hold-time restart error (%) | at most 2 | 0.009 | 0.009 | 0.010 | 0.010 | 0.009 |
-| t_hold (ns) | 10% inside the model's plateau | 823 | 983 | 1006 | 661 | 676 |
+| Hold-time restart error (%) | at most 2 | 0.009 | 0.009 | 0.010 | 0.010 | 0.010 |
+| t_hold (ns) | 10% inside the model's plateau | 822 | 983 | 1006 | 661 | 676 |
 
-The last eight rows are the project's own, from the stability plan, the driver budget and the model's plateau analysis (runs/thold_sweep.txt, whose limits of 805 to 1091 ns at typ, 721 to 1150 and 718 to 1153 ns at the slow corners and 604 to 725 and 606 to 723 ns at the fast corners are held by the hold_time rows). The others are the specification's. The ripple stretch row is now met at every corner. The LTE stretch row is missed at every corner (doc/failures/lte-efficiency.md), and its locked row carries the out_of_reach records.
+The last eight rows are the project's own, from the stability plan, the driver budget and the model's plateau analysis (runs/thold_sweep.txt, whose limits of 806 to 1086 ns at typ, 723 to 1141 and 721 to 1144 ns at the slow corners and 604 to 723 and 606 to 721 ns at the fast corners are held by the hold_time rows). The others are the specification's. The ripple stretch row is now met at every corner. The LTE stretch row is missed at every corner (doc/failures/lte-efficiency.md), and its locked row carries the out_of_reach records.
 
 | Row | Limit | Figure |
 |---|---|---|
-| Hysteresis band within 25% of 11.2 mA, 20 mismatch samples at slow_cold | 19 of 20 | 20 of 20 |
-| Quiescent supply current, typ, no load, 0.625 V input | at most 16 mA | 6.49 mA |
+| Hysteresis band within 25% of 11.2 mA, 20 mismatch samples at slow_cold | 19 of 20 | 20 of 20 (10.56 to 11.61 mA) |
+| Quiescent supply current, typ, no load, 0.625 V input | at most 16 mA | 6.51 mA |
 | Switching on a 250 kHz envelope, typ | 0.5 to 2 MHz | 1.0 MHz |
-| Forced pulse at 3.6 V, slow_hot | 40 to 60 ns | 58.3 ns |
-| Forced pulse at 3.0 V, fast_cold | 40 to 60 ns | 40.9 ns |
+| Forced pulse at 3.6 V, slow_hot | 40 to 60 ns | 58.5 ns |
+| Forced pulse at 3.0 V, fast_cold | 40 to 60 ns | 41.1 ns |
 | Output offset, mean and 3 sigma of 20 samples at typ | within 10 mV | -8.4 to 9.1 mV |
 | Class-AB idle current, 20 samples at typ | 3.61 to 4.51 mA | 3.80 to 4.45 mA |
-| Dead time, 20 samples at fast_cold | 3 to 6 ns | 3.27 to 3.35 ns |
+| Dead time, 20 samples at fast_cold | 3 to 6 ns | 3.26 to 3.36 ns |
 
-The last six rows are the project's own. The power_down bench runs four cases at each corner: en falling at the peak inductor current on the test waveform with the 22 ohm load (case 1), en falling at the upper and lower band edges with no load (cases 2 and 3), and en rising with no load (case 4). Its rows are the project's own, from the enable and power-down plan:
+The last six rows are the project's own. The class-AB idle row passes on the draws its 20 samples get: with the merged core's shorted dummies left out, a netlist with the same nominal figures, two of the samples fell outside it (3.538 and 4.546 mA, doc/failures/class-ab-idle-spread.md). The power_down bench runs four cases at each corner: en falling at the peak inductor current on the test waveform with the 22 ohm load (case 1), en falling at the upper and lower band edges with no load (cases 2 and 3), and en rising with no load (case 4). Its rows are the project's own, from the enable and power-down plan:
 
 | Row | Limit | Figure over the corners and cases |
 |---|---|---|
 | Lowest out | at least -0.3 V | -0.014 V |
 | Highest out, below vdd | at least -0.3 V | 0.755 V below vdd |
-| Supply current left 300 ns after active falls, cases 1 to 3 | at most 0.1 mA | 0.008 to 0.020 mA |
+| Supply current left 300 ns after active falls, cases 1 to 3 | at most 0.1 mA | 0.009 to 0.020 mA |
 | en falling to active falling, cases 1 to 3 | at most 6 us | 0.39 to 2.63 us |
 | Inductor current under 1 mA to active falling, cases 1 to 3 | 0 to 2000 ns | 255 to 933 ns |
 | Gate drive of either power switch after the rectifier phase, cases 1 to 3 | at most 0.6 V | 1.1 mV or less |
@@ -68,9 +68,9 @@ The last six rows are the project's own. The power_down bench runs four cases at
 
 Three faults are planted as patches under tests/faults/ and caught by signoff's faults check in the run above: the bias without its start-up device (caught by startup), the hold-timer resistor at half its length (t_hold 417 ns at typ, caught by hold_time_typ), and the NMOS-off sense taken ahead of its delay in the dead-time interlock (0.65 ns at fast_cold from gn off to gp on, caught by dead_time). The core's configuration carries the layout fault, the replica drains strapped to out, which LVS catches.
 
-Against the previous signed-off run (commit f17bee6) the re-compensation of the linear stage moved the tracking error up by 0.9 to 2.4 mV, the efficiency down by 0.9 to 1.4 points, the ripple down by 0.9 to 2.7 mV and the quiescent current up by 1.45 mA. The dead-time, forced-pulse, hold-time and start-up figures belong to the driver and the bias, which did not change, and read as in that run. The power-down figures moved by at most 6 ns and 4 mV.
+Against the previous signed-off run (commit 89112bc) the tracking figures moved by at most 0.1 mV, 0.1 points of efficiency and 0.2 points of share, the change that the start near steady state makes (see CI time). The forced pulse grew by 0.14 to 0.28 ns and t_hold fell by 0.2 to 0.3 ns, because the driver's restart and forced-pulse logic lost 14 transistors (doc/failures/driver-restart-polarity.md). The hysteresis band reads 0.5 to 0.9% lower, because the bench now ramps at 1 mA/us through the trip points where the comparator's 27 to 48 ns delay added 1.2 to 1.7% at the old 2 mA/us. The quiescent current reads 0.02 mA higher, because it is now averaged over whole switching cycles where the old fixed window held 6.16 of them. The power-down residual at slow_hot and slow_cold rose by up to 1.0 uA, because cases 1 and 4 now end 1.2 us after active falls and the residual is averaged over a shorter piece of a ringing of about 25 uA at 4 MHz. The loop, start-up and power-down timing figures read as in that run.
 
-The drawn core changes little against its schematic. Schematic figures are from `signoff sim signoff/hilotrack.toml BENCH --corner ... --samples 0 --schematic` on commit 89112bc, the circuits of the run above:
+The drawn core changes little against its schematic. Schematic figures are from `signoff sim signoff/hilotrack.toml BENCH --corner ... --samples 0 --schematic` on commit 89112bc, whose core is that of the run above, and the extracted figures beside them from the clean-clone run of that commit. Both tracking runs there started from zero and ran 12 us with the driver as it was then:
 
 | Figure | Schematic | Extracted |
 |---|---|---|
@@ -82,7 +82,7 @@ The drawn core changes little against its schematic. Schematic figures are from 
 | Efficiency at typ (%) | 54.2 | 54.1 |
 | Ripple at typ (mV) | 6.1 | 5.6 |
 
-The crossings of process, supply, temperature and passives that the locked corners leave out are run by `make crossed-corners` on the extracted core (runs/crossed_corners.txt, 36 runs at seven crossings, commit 89112bc). The loop holds at every crossing: 59.7 degrees at 220 ohm, 52.3 degrees with no load, 0.52 dB of peaking and 13.4 MHz of bandwidth at worst. Two figures miss, and both are listed in signoff/pending. The forced pulse is 39.79 ns against 40 ns at ss, 3.0 V, 85 C with bcs passives. The hysteresis band is 14.017 mA against the 14.0 mA edge at ss, 3.0 V, -40 C with bcs passives, without mismatch (doc/failures/band-crossing-edge.md). The record also shows the hold_time rows missed at every crossing, because each of them holds t_hold inside the plateau of one locked corner and `signoff sim` judges all five at a crossing. t_hold spans 662 to 1002 ns over the crossings, and the model's plateau was not run there.
+The crossings of process, supply, temperature and passives that the locked corners leave out are run by `make crossed-corners` on the extracted core (runs/crossed_corners.txt, 36 runs at seven crossings, on the circuits and benches of the run above). The loop holds at every crossing: 59.7 degrees at 220 ohm, 52.3 degrees with no load, 0.52 dB of peaking and 13.4 MHz of bandwidth at worst. Every other row holds at every crossing, two of them by a hair. The forced pulse is 40.06 ns against 40 ns at ss, 3.0 V, 85 C with bcs passives (39.79 ns before the driver lost its 14 transistors, doc/failures/driver-forced-pulse-supply.md). The hysteresis band is 13.948 mA against the 14.0 mA edge at ss, 3.0 V, -40 C with bcs passives, without mismatch (14.017 mA with the old bench's faster ramp, doc/failures/band-crossing-edge.md). The record also shows the hold_time rows missed at every crossing, because each of them holds t_hold inside the plateau of one locked corner and `signoff sim` judges all five at a crossing. t_hold spans 662 to 1002 ns over the crossings, and the model's plateau was not run there.
 
 ## Stability of the linear stage
 
@@ -126,23 +126,55 @@ The flow also needs ngspice 45, Magic and netgen (which signoff runs), the IHP S
 
 ## CI time
 
-`.ci/run` took 34 minutes of wall time on 8 cores in the run above, against the 30 minutes that CI aims at. The core configuration took about 1 minute, the whole-circuit spec check 29 minutes (1757 s) and its three faults 4 minutes (237 s). A second clean-clone `.ci/run`, of commit 4be075f, which changes only documents, records and the plot script, took 30 minutes with the same figures to the last digit (spec check 1563 s, faults 175 s, 11,781 s of analysis). Analysis time of the runs of the spec check, as `make check` prints it:
+`.ci/run` on a clean clone of commit e4dde4b took 11 minutes of wall time on 8 cores: under a minute for the core configuration, 544 s for the whole-circuit spec check and 106 s for its three faults. The spec check of commit 2d3ebc8, the circuits and benches before this work, took 767 s on the same machine right after (`signoff run signoff/hilotrack.toml --only spec` on a checkout of 4a8ef5b, which adds only the copied lock). The earlier runs recorded in this project (13,166 s of analysis and 34 minutes of CI for commit 89112bc, whose circuits and benches are those of 2d3ebc8) took about 2.3 times as long as the run of 2d3ebc8 here, so they are not compared with these. Analysis time of the runs of the spec check, as `make check` prints it:
 
-| Runs | Count | Analysis time of one run (s) | Sum (s) |
+| Runs | Count | One run, e4dde4b (s) | Sum, e4dde4b (s) | Sum, 2d3ebc8 (s) |
+|---|---|---|---|---|
+| model, block benches and one tracking run at each corner | 25 | 2 to 170 | 1016 | 1513 |
+| power_down, four cases at each corner | 20 | 34 to 75 | 968 | 858 |
+| tracking, five corners and the 250 kHz case | 6 | 108 to 148 | 786 | 1389 |
+| lte, block benches at each corner | 20 | 2 to 44 | 365 | 524 |
+| hold, seven cases | 7 | 28 to 45 | 249 | 246 |
+| hysteresis, 20 samples | 20 | 10 to 13 | 231 | 751 |
+| dead_time, 20 samples | 20 | 8 to 10 | 180 | 167 |
+| quiescent | 1 | 46 | 46 | 213 |
+| linear_dc, 20 samples | 20 | 2 to 3 | 43 | 39 |
+| closed_loop, loop_gain and startup | 25 | 1 to 3 | 32 | 41 |
+| total | | | 3,915 | 5,741 |
+
+The analysis fell by 32% and the tracking runs by 43%. One tracking run at typ took 118 s in the run above, with eight runs sharing the cores, and 94 to 153 s with one to three other runs beside it at other times of the day, against the 300 s of finding F8, and the longest run of the check took 170 s against its 30-minute time-out (in a model bench, whose five runs in a row took at most 247 s against 45 minutes). Runs sharing the cores slow each other down: the power_down cases 2 and 3, whose deck changed only with the driver, took 10 to 47% longer in the run of e4dde4b than in that of 2d3ebc8, so a sum within about 15% of another's is not a measured difference. On 2 cores the same analysis comes to about 33 minutes a core, and to about 75 minutes if runs take 2.3 times as long as here. The second range adds two 1 MHz tracking runs at slow_hot and fast_hot and the model bench at typ in the wide range to this check, about 450 s of analysis at the figures above, and three more corners of the 1 MHz run in a make target.
+
+The levers were measured one at a time on this machine, alone or side by side. Its speed changed by up to half over the day, so only times taken side by side compare closely:
+
+| Lever | Measured | Figures | Kept |
 |---|---|---|---|
-| tracking, five corners and the 250 kHz case | 6 | 421 to 538 | 2878 |
-| model, block benches and one tracking run at each corner | 25 | 3 to 584 | 3431 |
-| power_down, four cases at each corner | 20 | 89 to 204 | 2526 |
-| hysteresis, 20 samples | 20 | 54 to 96 | 1409 |
-| lte, block benches at each corner | 20 | 3 to 128 | 1107 |
-| hold, seven cases | 7 | 67 to 138 | 689 |
-| quiescent | 1 | 482 | 482 |
-| dead_time, 20 samples | 20 | 20 to 26 | 458 |
-| linear_dc, 20 samples | 20 | 4 to 7 | 117 |
-| closed_loop, loop_gain and startup | 25 | 1 to 6 | 69 |
-| total | | | 13,166 |
+| Tracking deck starts near steady state and runs 8 us, saving five vectors | at typ 155 to 94 s alone in the morning and 206 to 153 s side by side later, 238 to 306 s against 161 to 191 s at the other corners side by side | within 0.1 mV, 0.05 points and 0.2 points of share, f_sw equal (table below) | yes |
+| Hysteresis deck starts from its operating point, ramps 1 mA/us through windows and 20 mA/us between, 13.2 us | 38.3 to 10.6 s at typ and 854 to 286 s over its 25 runs, both beside other work | band 0.5 to 0.9% lower, the old ramp's delay error (J1 in doc/design_review.rst) | yes |
+| Hysteresis deck with uic and .ic on out and active | 4,025 accepted and 3,713 rejected points in its first 1.5 us, against 309 from the operating point | | no |
+| Quiescent deck starts near steady state and averages over whole cycles, 2.6 us | 224 to 53 s at typ | 6.491 to 6.512 mA (J2) | yes |
+| Linear-response deck starts with the supply on and ramps at 1.5 us, 4.8 us | 34.5 to 22.9 s at typ, 36 to 42 s against 31 to 36 s at the other corners side by side | output error table within 0.01 mV and 0.1 nH | yes |
+| power_down cases 1 and 4 end 1.2 us after active falls and 0.4 us after ready rises | 3.0 of 59 us of simulated time over the 20 cases, 10% fewer iterations in slow_cold case 1; the time saved is below the load noise | residual up to 1.0 uA higher, every other figure within its last digit | yes |
+| power_down cases 2 and 3 shorter | not run, because out's lowest point comes 2.18 us into fast_cold case 3 | | no |
+| itl4 = 30 in power_down | the same time points and iterations | | no |
+| switch_driver with the same logic in 241 MOS devices, not 255 | about 3% of the devices of a whole-circuit run, below the load noise | t_hold -0.2 to -0.3 ns, forced pulse +0.14 to +0.28 ns, every other driver and power-down figure within its resolution | yes |
+| switch_driver with 8 more devices merged (cmp buffer, rectifier-end latches, power-down latch as active_b) | | driver delay +0.22 ns, active_lag up to 219 ns, out up to 181 mV or out in case 4 by 2.5 mV | no |
+| Merged core without the 31 dummies whose terminals share one net (194 to 163 MOS) | the same time points, 6% of the device evaluations | nominal figures identical, but other mismatch draws fail class_ab_idle (J3) | no |
+| Earlier: a 10 ns step ceiling, reltol = 1e-3, KLU | stops with timestep too small, KLU 6% (G2) | | no |
 
-The total fell from 20,986 s in the run of commit f17bee6. Benches that the linear stage does not enter fell as well (dead_time from 25 to 32 s a run to 20 to 26 s), so part of the drop is the machine's load and not the circuit, and we have not separated the two. The eleven tracking runs take 5,300 s of the 13,166, and one run takes 403 to 584 s against the 300 s budget of finding F8, so tracking_cpu stays in signoff/pending with what was tried in doc/design_review.rst (G2). The model and lte benches run their block benches for themselves, because benches share no results, and the lte bench also simulates 1 ms of the envelope in Python at each corner, which ngspice's analysis time does not count.
+The figures of the old tracking deck, 12 us from zero with its windows at 8 to 12 us, against the new one on the circuits of commit e4dde4b. The old deck was run with `signoff sim signoff/hilotrack.toml tracking --corner ... --samples 0` from a checkout of e4dde4b with benches/tracking.sp and benches/tracking_figures.py of 2d3ebc8, and the new figures are those of the run above:
+
+| Run | Error (mV), 12 us / 8 us | Efficiency (%) | f_sw (MHz) | Buck share (%) | Ripple (mV) |
+|---|---|---|---|---|---|
+| typ | 17.78 / 17.78 | 54.09 / 54.09 | 1.0 / 1.0 | 69.26 / 69.39 | 5.64 / 5.64 |
+| slow_cold | 16.94 / 16.95 | 58.60 / 58.62 | 1.0 / 1.0 | 61.09 / 61.30 | 5.33 / 5.34 |
+| slow_hot | 24.66 / 24.67 | 59.02 / 59.03 | 1.0 / 1.0 | 60.80 / 60.97 | 8.93 / 8.93 |
+| fast_cold | 11.96 / 11.89 | 49.55 / 49.62 | 1.5 / 1.5 | 79.27 / 79.31 | 3.19 / 3.19 |
+| fast_hot | 17.99 / 17.91 | 49.93 / 49.91 | 1.5 / 1.5 | 78.86 / 78.92 | 5.72 / 5.72 |
+| typ, 250 kHz | 9.81 / 9.68 | 54.06 / 54.04 | 1.0 / 1.0 | 71.87 / 71.87 | 3.63 / 3.63 |
+
+The share moves by up to 0.21 points, a little over its resolution, because the old run's inductor was still settling in its window: over 8 to 10 us and 10 to 12 us the old run reads 60.95 and 61.23% at slow_cold, and the new run 61.30 and 61.31% over 4 to 6 us and 6 to 8 us. At the fast corners the new run's first envelope period still reads 0.26 to 0.27 points under its second, because their mean inductor current is above the 35 mA that the deck starts from.
+
+The model and lte benches run their block benches for themselves, because benches share no results, and the lte bench also simulates 1 ms of the envelope in Python at each corner (about 5 s), which ngspice's analysis time does not count.
 
 ## Configurations
 
@@ -195,9 +227,9 @@ The picture is made by layout/picture.py (`make picture`) from the GDS of `make 
 | dead_time | benches/dead_time.sp | dead_time_ns at one cmp edge each way, short enough for mismatch samples |
 | power_down | benches/power_down.sp | out_min_v and out_to_vdd_v in every case, residual_ma, active_fall_us, active_lag_ns and late_drive_v when en falls at the peak inductor current with 22 ohm (case 1) or at either band edge with no load (cases 2 and 3), early_drive_v when en rises with no load (case 4) |
 
-The ripple is taken as the largest deviation of out - 2 env from its fit by the DC term and the first three envelope harmonics, over 4 to 8 us. The transient benches of the whole circuit (tracking, quiescent, power_down) start near their steady state: the supply on, en high, the bias ready timer charged, out at twice the envelope and the inductor at about its current at that instant. They run from zero with uic, so no DC operating point of the driver's latches is solved, and the driver switches within 0.1 us. The tracking run starts with 35 mA in the inductor (33.6 mA at typ at the start of an envelope period), takes the error from 4 us and the other figures over 4 to 8 us, and ends at 8 us. The bias's start from zero, on supply ramps and an enable step, is judged by the startup bench, and the whole circuit's start on en rising by power_down case 4. Steps are held short, because a Newton iterate far from the solution can carry a NaN out of the kit's PSP model and stop the run (doc/failures/bench-timestep-collapse.md). The tracking and power_down decks have a 0.7 ns step ceiling and 0.5 ns for the 250 kHz case, the quiescent deck 1 ns, and the hysteresis deck 5 ns with first-order integration.
+The ripple is taken as the largest deviation of out - 2 env from its fit by the DC term and the first three envelope harmonics, over 4 to 8 us. The transient benches of the whole circuit (tracking, quiescent, power_down) start near their steady state: the supply on, en high (low in power_down case 4), the bias ready timer charged, out at twice the envelope and the inductor at about its current at that instant. They run from zero with uic, so no DC operating point of the driver's latches is solved, and the driver switches within 0.1 us. The tracking run starts with 35 mA in the inductor (33.6 mA at typ at the start of an envelope period), takes the error from 4 us and the other figures over 4 to 8 us, and ends at 8 us. power_down case 1 ends 1.2 us after active falls and case 4 0.4 us after ready rises. The bias's start from zero, on supply ramps and an enable step, is judged by the startup bench, and the whole circuit's start on en rising by power_down case 4. Steps are held short, because a Newton iterate far from the solution can carry a NaN out of the kit's PSP model and stop the run (doc/failures/bench-timestep-collapse.md). The tracking and power_down decks have a 0.7 ns step ceiling and 0.5 ns for the 250 kHz case, the quiescent deck 1 ns, and the hysteresis deck 5 ns with first-order integration.
 
-The hysteresis deck starts from its operating point at -10 mA, where cmp can only be low, and ramps the load current at 20 mA/us between two windows (2.5 to 8.5 mA and -8.5 to -2.5 mA), through which it ramps at 1 mA/us. A trip point outside its window, or within 200 ns of the window opening, fails the run. The comparator's delay of 27 to 48 ns over the corners widens the band by 0.05 to 0.10 mA at that slope, under 0.9% of 11.2 mA. The quiescent deck averages the supply current over whole switching cycles, from the first rising edge of lx after 0.5 us to the last one, because a fixed window over the idle switching at about 1 MHz read up to 0.04 mA off.
+The hysteresis deck starts from its operating point at -10 mA, where cmp can only be low, and ramps the load current at 20 mA/us between two windows (2.5 to 8.5 mA and -8.5 to -2.5 mA), through which it ramps at 1 mA/us. A trip point outside its window, or within 200 ns of the window opening, fails the run. The windows hold every band from 8.4 to 14.0 mA whose centre is within 1.5 mA of zero (the 20 samples at slow_cold centre within 1.03 mA), so a sample far outside the row's window fails the row outright instead of counting as one of the 20. The comparator's delay of 27 to 48 ns over the corners widens the band by 0.05 to 0.10 mA at that slope, under 0.9% of 11.2 mA. The quiescent deck averages the supply current over whole switching cycles, from the first rising edge of lx after 0.5 us to the last one, because a fixed window over the idle switching at about 1 MHz read up to 0.04 mA off.
 
 ## Model
 

@@ -111,6 +111,8 @@ The test command runs the unit tests of the project's own measurements, draws an
 
     make check
 
+Three unit tests are listed misses, kept as expected failures that do not fail the run: over the 4 us window the ripple measure reads a 7.3 MHz test tone 4.2 mV against 4 mV, because a tone with no whole number of cycles in the window leaks into the fit of the envelope harmonics (tests/test_tracking_figures.py). The same tests with a 7.25 MHz tone, 29 cycles in the window, read it within 0.5%.
+
 The flow also needs ngspice 45, Magic and netgen (which signoff runs), the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, Python 3 with numpy, pytest, gdstk and matplotlib, and GNU make. `.ci/run` installs the Python and Debian packages and calls `make check`.
 
 | Target | What it does | Result |

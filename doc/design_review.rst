@@ -316,3 +316,14 @@ transistor runs, and J1 onwards from the work that shortened CI.
      - The dummies stay in the merged netlists, so the row sees the draws it was signed
        off on. The spread itself is not fixed (doc/failures/class-ab-idle-spread.md).
      - Not covered. Later design work on the idle current's spread.
+   * - J4
+     - The ripple figure removes the DC term and three envelope harmonics from out - 2 env.
+       f_sw locks to the envelope at 1.0 MHz (typ and slow corners) or 1.5 MHz (fast
+       corners), a harmonic that the fit removes, so the switching ripple's own
+       fundamental goes with the linear stage's distortion. At typ the error holds 1.25 mV
+       at 1 MHz, and the figure reads 6.56 mV with the fundamental alone fitted against
+       5.64 mV.
+     - moderate
+     - None yet. A measure must tell the switching ripple from the distortion at the same
+       frequencies.
+     - Not covered. Listed in signoff/pending as ripple_method.

@@ -41,7 +41,7 @@ Every figure in the first three tables comes from one `make check` run on a clea
 | Hold-time restart error (%) | at most 2 | 0.009 | 0.009 | 0.010 | 0.010 | 0.010 |
 | t_hold (ns) | 10% inside the model's plateau | 822 | 983 | 1006 | 661 | 676 |
 
-The last eight rows are the project's own, from the stability plan, the driver budget and the model's plateau analysis (runs/thold_sweep.txt, whose limits of 806 to 1086 ns at typ, 723 to 1141 and 721 to 1144 ns at the slow corners and 604 to 723 and 606 to 721 ns at the fast corners are held by the hold_time rows). The others are the specification's. The ripple stretch row is now met at every corner. The LTE stretch row is missed at every corner (doc/failures/lte-efficiency.md), and its locked row carries the out_of_reach records.
+The last eight rows are the project's own, from the stability plan, the driver budget and the model's plateau analysis (runs/thold_sweep.txt, whose limits of 806 to 1086 ns at typ, 723 to 1141 and 721 to 1144 ns at the slow corners and 604 to 723 and 606 to 721 ns at the fast corners are held by the hold_time rows). The others are the specification's. The ripple stretch row is met at every corner as the bench measures it, but its fit of the envelope harmonics also removes the switching ripple's fundamental, because f_sw locks to a harmonic of the envelope (J4 in doc/design_review.rst, listed in signoff/pending as ripple_method). The LTE stretch row is missed at every corner (doc/failures/lte-efficiency.md), and its locked row carries the out_of_reach records.
 
 | Row | Limit | Figure |
 |---|---|---|

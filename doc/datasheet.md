@@ -87,7 +87,7 @@ The schematic figures come from `signoff sim signoff/hilotrack.toml BENCH --corn
 | Output noise, 1 kHz to 20 MHz, model estimate from .noise (uV rms) | | 78.9 | 95.6 | 111 | |
 | Output noise density at 1 MHz, estimate from .noise (nV/sqrt(Hz)) | | 16.5 | 20.0 | 23.3 | |
 
-The phase margins are from two-injection loop gain at the fb break, and the margin with no load is a row of the project's own. The ripple row is a stretch row and is met at every corner. The LTE row is a stretch row and is missed at every corner (doc/failures/lte-efficiency.md). At the crossings that the locked corners leave out (runs/crossed_corners.txt) every row holds, the forced pulse by 0.06 ns at ss, 3.0 V, 85 C with bcs passives and the hysteresis band by 0.05 mA at ss, 3.0 V, -40 C with bcs passives. Every row holds at every corner.
+The phase margins are from two-injection loop gain at the fb break, and the margin with no load is a row of the project's own. The ripple row is a stretch row and is met at every corner as the bench measures it. Its fit of the envelope harmonics also removes the switching ripple's fundamental, because f_sw locks to a harmonic of the envelope, so the figure can read low (at typ 5.6 mV against 6.6 mV with the envelope's fundamental alone fitted). The LTE row is a stretch row and is missed at every corner (doc/failures/lte-efficiency.md). At the crossings that the locked corners leave out (runs/crossed_corners.txt) every row holds, the forced pulse by 0.06 ns at ss, 3.0 V, 85 C with bcs passives and the hysteresis band by 0.05 mA at ss, 3.0 V, -40 C with bcs passives. Every row holds at every corner.
 
 The noise is that of the linear stage with its bias, replica and comparator, from .noise with 0.625 V in and no load current. The simulator's devices are silent in a transient, so the switching adds nothing to this estimate, and the buck's ripple at f_sw is given by the ripple row instead.
 

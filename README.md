@@ -128,7 +128,7 @@ The flow also needs ngspice 45, Magic and netgen (which signoff runs), the IHP S
 
 ## CI time
 
-`.ci/run` on a clean clone of commit e4dde4b took 11 minutes of wall time on 8 cores: under a minute for the core configuration, 544 s for the whole-circuit spec check and 106 s for its three faults. The spec check of commit 2d3ebc8, the circuits and benches before this work, took 767 s on the same machine right after (`signoff run signoff/hilotrack.toml --only spec` on a checkout of 4a8ef5b, which adds only the copied lock). The earlier runs recorded in this project (13,166 s of analysis and 34 minutes of CI for commit 89112bc, whose circuits and benches are those of 2d3ebc8) took about 2.3 times as long as the run of 2d3ebc8 here, so they are not compared with these. Analysis time of the runs of the spec check, as `make check` prints it:
+`.ci/run` on a clean clone of commit e4dde4b took 11 minutes of wall time on 8 cores: under a minute for the core configuration, 544 s for the whole-circuit spec check and 106 s for its three faults. The spec check of commit 2d3ebc8, the circuits and benches before this work, took 767 s on the same machine right after (`signoff run signoff/hilotrack.toml --only spec` on a checkout of 4a8ef5b, which adds only the copied lock). A second clean-clone `.ci/run`, of commit 5b244ed, whose changes since e4dde4b are documents, plots and signoff/pending, took 11 minutes with the same verdicts (spec check 548 s, 3,946 s of analysis). The earlier runs recorded in this project (13,166 s of analysis and 34 minutes of CI for commit 89112bc, whose circuits and benches are those of 2d3ebc8) took about 2.3 times as long as the run of 2d3ebc8 here, so they are not compared with these. Analysis time of the runs of the spec check, as `make check` prints it:
 
 | Runs | Count | One run, e4dde4b (s) | Sum, e4dde4b (s) | Sum, 2d3ebc8 (s) |
 |---|---|---|---|---|

@@ -201,10 +201,11 @@ def sweep(settings):
     """f_sw of the model with t_hold moved 10% each way, and the edges of the plateau that holds it."""
     params, _ = parameters(settings)
     time, env = model.test_waveform(stop=tracking_figures.WINDOW[1])
+    start = inductor_start()
     nominal = params.thold_ns
-    low, high = plateau(params, time, env)
+    low, high = plateau(params, time, env, start)
     for factor in (0.9, 1.0, 1.1):
-        print(f"fsw_{round(factor * 100)}_mhz = {fsw_at(params, time, env, nominal * factor):.6g}")
+        print(f"fsw_{round(factor * 100)}_mhz = {fsw_at(params, time, env, start, nominal * factor):.6g}")
     print(f"thold_ns = {nominal:.6g}")
     print(f"plateau_low_ns = {low:.6g}")
     print(f"plateau_high_ns = {high:.6g}")
@@ -212,16 +213,16 @@ def sweep(settings):
     print(f"margin_high_pct = {100 * (high / nominal - 1):.6g}")
 
 
-def fsw_at(params, time, env, thold_ns):
+def fsw_at(params, time, env, inductor_current, thold_ns):
     changed = dataclasses.replace(params, thold_ns=thold_ns)
-    wave = model.simulate(changed, time, env, inductor_current=inductor_start())
+    wave = model.simulate(changed, time, env, inductor_current=inductor_current)
     return tracking_figures.switching_frequency_mhz(time, wave["v(lx)"], params.vdd)
 
 
-def plateau(params, time, env, widest=0.5, step=0.02, resolution=0.002):
+def plateau(params, time, env, inductor_current, widest=0.5, step=0.02, resolution=0.002):
     """t_hold at each end of the run of values around the nominal one that give its f_sw, ns."""
     nominal = params.thold_ns
-    level = fsw_at(params, time, env, nominal)
+    level = fsw_at(params, time, env, inductor_current, nominal)
     edges = []
     for direction in (-1, 1):
         inside, factor = 1.0, 1.0
@@ -229,13 +230,13 @@ def plateau(params, time, env, widest=0.5, step=0.02, resolution=0.002):
             factor = inside + direction * step
             if abs(factor - 1) > widest:
                 raise BenchError(f"f_sw stays at {level} MHz from t_hold {nominal:.0f} ns to {factor:.2f} times that")
-            if fsw_at(params, time, env, nominal * factor) != level:
+            if fsw_at(params, time, env, inductor_current, nominal * factor) != level:
                 break
             inside = factor
         outside = factor
         while abs(outside - inside) > resolution:
             middle = (inside + outside) / 2
-            if fsw_at(params, time, env, nominal * middle) == level:
+            if fsw_at(params, time, env, inductor_current, nominal * middle) == level:
                 inside = middle
             else:
                 outside = middle

@@ -18,7 +18,7 @@ def control_section():
 
 
 def parameters():
-    return "\n".join(line for line in DECK.read_text().splitlines() if line.startswith((".param", ".csparam")))
+    return stand_in.deck_lines(DECK, (".param", ".csparam"))
 
 
 def run(tmp_path, waves, stop=4.35e-6, settle=1.1e-6, cycles=2, drop=()):

@@ -7,7 +7,7 @@ comma := ,
 space := $(subst ,, )
 CORNER_LIST := $(subst $(space),$(comma),$(CORNERS))
 
-.PHONY: tracking test check signoff sizing layout extracted picture hysteresis-corners crossed-corners thold-sweep lte-piece clean
+.PHONY: tracking test check signoff sizing layout extracted picture hysteresis-corners replica-drains crossed-corners thold-sweep lte-piece clean
 
 # main job: the whole circuit on the test waveform at typ
 tracking:
@@ -57,6 +57,19 @@ hysteresis-corners: extracted
 	    || echo "$$corner: run failed" >> runs/hysteresis_corners.txt; \
 	done
 	@cat runs/hysteresis_corners.txt
+
+# REPLICA DRAINS
+# dp and dn against out over the peak output currents, at out 0.25, 1.25 and 2.25 V and every
+# corner, recorded whether they follow or not.
+replica-drains: extracted
+	@mkdir -p runs
+	@echo "# replica drains against out, drawn core from its merged extraction, written by make replica-drains ($$(date -u +%Y-%m-%d))" > runs/replica_drains.txt
+	@echo "# signoff sim $(MODEL_RUNS) replica_drains --corner $(CORNER_LIST) --at env_dc=0.125,0.625,1.125 --samples 0" >> runs/replica_drains.txt
+	@signoff sim -j 5 $(MODEL_RUNS) replica_drains --corner $(CORNER_LIST) --at env_dc=0.125,0.625,1.125 --samples 0 \
+	  --out build/replica_drains > build/replica_drains.log 2>&1; \
+	status=$$?; grep "^replica_drains" build/replica_drains.log >> runs/replica_drains.txt; \
+	if [ $$status -ne 0 ]; then { echo "signoff exit status $$status"; grep -iv "^replica_drains" build/replica_drains.log; } >> runs/replica_drains.txt; fi
+	@cat runs/replica_drains.txt
 
 # HOLD-TIME PLATEAU
 # The model at each corner with t_hold moved 10% each way, and the edges of the f_sw plateau

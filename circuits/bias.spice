@@ -43,7 +43,7 @@ XMNO2 out_low mirror vss vss sg13_hv_nmos w=20u l=2u ng=2
 XMNC2 ib_out casbias out_low vss sg13_hv_nmos w=10u l=1u ng=1
 XMNO3 rep_low mirror vss vss sg13_hv_nmos w=20u l=2u ng=2
 XMNC3 ib_rep casbias rep_low vss sg13_hv_nmos w=10u l=1u ng=1
-XMNO4 cmp_low mirror vss vss sg13_hv_nmos w=20u l=2u ng=2
+XMNO4 cmp_low mirror vss vss sg13_hv_nmos w=19.3u l=2u ng=2         ; centres the band between slow_hot and fast_cold
 XMNC4 ib_cmp casbias cmp_low vss sg13_hv_nmos w=10u l=1u ng=1
 XMNO5 drv_low mirror vss vss sg13_hv_nmos w=20u l=2u ng=2
 XMNC5 ib_drv casbias drv_low vss sg13_hv_nmos w=10u l=1u ng=1

@@ -1,7 +1,7 @@
 .subckt comparator inp inn trim2 trim1 trim0 cmp en ibias vdd vss
 
 * REFERENCE
-XMREF ibias ibias vdd vdd sg13_hv_pmos w=10u l=2u ng=2            ; 20 uA, long L for I_h matching
+XMREF ibias ibias vdd vdd sg13_hv_pmos w=9.8u l=2u ng=7           ; seven I_h units, drawn among them
 XMTAIL tail ibias vdd vdd sg13_hv_pmos w=20u l=2u ng=4            ; 40 uA tail
 
 * INPUT PAIR
@@ -34,13 +34,13 @@ XI3P cmp lo vdd vdd sg13_hv_pmos w=12u l=0.45u ng=2
 XI3N cmp lo vss vss sg13_hv_nmos w=6u l=0.45u ng=1
 
 * HYSTERESIS CURRENT
-* I_h = (6 + code) x 2.8 uA, 28 uA at mid-code 100, one 1.4 um unit each.
-* 2 N I_h is 11.2 mA. The resistor corners move the reference, and the loop delay adds
-* to the band, so the band spreads from about 10.3 mA (slow_hot) to 12.1 mA (fast_cold).
-XMH0 h0 ibias vdd vdd sg13_hv_pmos w=8.4u l=2u ng=1               ; 6 units, always on
+* I_h = (6 + code) units of 1.4 um, and the reference is seven more units, so that
+* I_h is 10/7 of ib_cmp at mid-code 100 (28 uA, 2 N I_h = 11.2 mA).
+* The resistor corners move ib_cmp by -8 to +10%, and the band with it.
+XMH0 h0 ibias vdd vdd sg13_hv_pmos w=8.4u l=2u ng=6               ; 6 units, always on
 XMH1 h1 ibias vdd vdd sg13_hv_pmos w=1.4u l=2u ng=1
-XMH2 h2 ibias vdd vdd sg13_hv_pmos w=2.8u l=2u ng=1
-XMH4 h4 ibias vdd vdd sg13_hv_pmos w=5.6u l=2u ng=1
+XMH2 h2 ibias vdd vdd sg13_hv_pmos w=2.8u l=2u ng=2
+XMH4 h4 ibias vdd vdd sg13_hv_pmos w=5.6u l=2u ng=4
 XMS0 ih vss h0 vdd sg13_hv_pmos w=2u l=0.45u ng=1
 XMS1 ih t0b h1 vdd sg13_hv_pmos w=2u l=0.45u ng=1
 XMS2 ih t1b h2 vdd sg13_hv_pmos w=2u l=0.45u ng=1

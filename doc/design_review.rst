@@ -5,7 +5,8 @@ The plan was reviewed before any circuit work by reading, hand calculation and s
 behavioural estimates. Each finding below was worked as a concrete failing case. We keep
 the fix and the test or run that covers it, and say plainly where that test is still to
 come. Findings R1 onwards came from a second reading of the plan and from the first
-transistor runs, and J1 onwards from the work that shortened CI.
+transistor runs, J1 onwards from the work that shortened CI, and K1 onwards from the work
+on the sense chain.
 
 .. list-table::
    :header-rows: 1
@@ -258,16 +259,24 @@ transistor runs, and J1 onwards from the work that shortened CI.
      - The replica drains leave out at both ends of the output range, so the lower trip
        point moves 10% and the PMOS ratio falls to 0.75 at +50 mA.
      - serious
-     - Drain regulation over 0.25 to 2.25 V at 3.0 V on both sides.
-     - Not built. Later work on the sense chain, with hysteresis runs at env 0.125 and
-       1.125 V at slow_cold.
+     - Each drain is held at out by a rail-to-rail amplifier around a pass device, and
+       the NMOS replica current reaches sref through R1, R2 and a common-gate pair at the
+       top rail (doc/failures/replica-drain-headroom.md).
+     - The rows trip_up_shift and trip_down_shift of signoff/hilotrack.toml (hysteresis
+       bench at env 0.125 and 1.125 V at slow_cold, each trip point within 3% of its value
+       at 0.625 V), and runs/replica_drains.txt (make replica-drains) for the drains over
+       -50 to +100 mA at every corner. K1 gives what that record leaves open.
    * - H4
      - The band reads 12.99 mA at fast_cold, 16% above 11.2 mA against the plan's 10%,
        and the I_h reference is not drawn from the I_h unit.
      - moderate
-     - The reference drawn from the same unit, and the rest of the rise found.
-     - Not built. Later work on the sense chain, with a row on the band at five corners
-       on the drawn comparator.
+     - The reference is seven I_h units drawn among the I_h fingers. The rest of the
+       rise was the narrow-width effect of the 1.4 um units against the 5 um reference
+       (4.1 to 7.5% over the corners). What is left is the bias current's -8 to +10% from
+       the rppd corners, and the band is centred between slow_hot and fast_cold by the
+       comparator's share of the bias mirror (doc/failures/band-reference-unit.md).
+     - The band_corners row of signoff/hilotrack_core.toml, the band at the five corners
+       within 10% of 11.2 mA on Magic's own extraction.
    * - H5
      - The power NMOS drain junction conducts in every dead time, 0.3 to 0.8 mA into the
        substrate beside the sense chain, and the switches are not drawn.
@@ -290,8 +299,8 @@ transistor runs, and J1 onwards from the work that shortened CI.
    * - H8
      - The drawn comparator has no row in the core configuration.
      - moderate
-     - A row on the drawn comparator.
-     - Not built. Later work on the sense chain, with the band row at five corners.
+     - The hysteresis bench in the core configuration.
+     - The band_corners row of signoff/hilotrack_core.toml.
    * - J1
      - The hysteresis bench ramped the load at 2 mA/us through the trip points. The
        comparator's 27 to 48 ns delay then read each trip point late, and the band 1.2 to
@@ -327,3 +336,12 @@ transistor runs, and J1 onwards from the work that shortened CI.
      - None yet. A measure must tell the switching ripple from the distortion at the same
        frequencies.
      - Not covered. Listed in signoff/pending as ripple_method.
+   * - K1
+     - At out = 0.25 V the PMOS replica's drain follows out within 10 mV up to 36 to 48 mA
+       of source current only, against the 100 mA source peak. The PMOS replica current
+       and I_h flow through the 1 kohm sense resistor, whose drop reaches out there.
+     - minor
+     - None yet. At 0.25 V a 22 ohm PA draws 11 mA, and past the limit the sense current
+       reads low while cmp is already high by a wide margin. A smaller sense resistor or a
+       larger N would shrink the comparator's 28 mV hysteresis in proportion.
+     - runs/replica_drains.txt. Listed in signoff/pending as replica_drain_range.

@@ -120,34 +120,112 @@ def resistor(table, name, flip=False):
 # REPLICA_SENSE
 
 REPLICA_SENSE = devices("""
-XMPD  p pcg   pcg    out  out  3    0.45 1
-XMPC  p sense pcg    dp   dp   12   0.45 1
-XMND  n ncg   ncg    out  vss  1.5  0.45 1
-XMNC  n nret  ncg    dn   vss  6    0.45 1
-XMM1  p nret  nret   vdd  vdd  24   0.9  2
-XMM2  p sref  nret   vdd  vdd  24   0.9  2
-XRA   r sense vss    vss  vss  2    7.2  1
-XRB   r sref  vss    vss  vss  2    7.2  1
-XMREF p ibias ibias  vdd  vdd  10   0.9  2
-XMBP  p ncg   ibias  vdd  vdd  5    0.9  1
-XMBP2 p bn    ibias  vdd  vdd  5    0.9  1
-XMBN1 n bn    bn     vss  vss  2    0.9  1
-XMBN2 n pcg   bn     vss  vss  2    0.9  1
-XMEN  p ibias en     vdd  vdd  2    0.45 1
+XMNP     n dp     gdp    sense  vss  20   0.45 4
+XCCP     c gdpz   -      dp     -    26   26   1
+XRZP     r gdp    vss    gdpz   vss  1    38   1
+XMPP     p dn     gdn    x      vdd  40   0.45 8
+XCCN     c gdnz   -      dn     -    26   26   1
+XRZN     r gdn    vss    gdnz   vss  1    38   1
+XAP_MTP  p ap_tp  ibias  vdd    vdd  5    0.9  1
+XAP_MPA  p ap_pa  dp     ap_tp  vdd  24   0.9  4
+XAP_MPB  p ap_pb  out    ap_tp  vdd  24   0.9  4
+XAP_NDA  n ap_pa  ap_pa  vss    vss  8    0.9  2
+XAP_NDB  n ap_pb  ap_pb  vss    vss  8    0.9  2
+XAP_NCA  n ap_ub  ap_pa  vss    vss  8    0.9  2
+XAP_NCB  n ap_ua  ap_pb  vss    vss  8    0.9  2
+XAP_MTN  n ap_tn  bn     vss    vss  2    0.9  1
+XAP_MNA  n ap_ua  dp     ap_tn  vss  12   0.9  2
+XAP_MNB  n ap_ub  out    ap_tn  vss  12   0.9  2
+XAP_PDA  p ap_ua  ap_ua  vdd    vdd  16   0.9  2
+XAP_PDB  p ap_ub  ap_ub  vdd    vdd  16   0.9  2
+XAP_POA  p ap_q   ap_ua  vdd    vdd  16   0.9  2
+XAP_PMC  p gdp    vcp    ap_q   vdd  16   0.9  2
+XAP_POB  p ap_m   ap_ub  vdd    vdd  16   0.9  2
+XAP_NMD  n ap_m   ap_m   vss    vss  8    0.9  2
+XAP_NMO  n gdp    ap_m   vss    vss  8    0.9  2
+XAN_MTP  p an_tp  ibias  vdd    vdd  5    0.9  1
+XAN_MPA  p an_pa  dn     an_tp  vdd  24   0.9  4
+XAN_MPB  p an_pb  out    an_tp  vdd  24   0.9  4
+XAN_NDA  n an_pa  an_pa  vss    vss  8    0.9  2
+XAN_NDB  n an_pb  an_pb  vss    vss  8    0.9  2
+XAN_NCA  n an_ub  an_pa  vss    vss  8    0.9  2
+XAN_NCB  n an_ua  an_pb  vss    vss  8    0.9  2
+XAN_MTN  n an_tn  bn     vss    vss  2    0.9  1
+XAN_MNA  n an_ua  dn     an_tn  vss  12   0.9  2
+XAN_MNB  n an_ub  out    an_tn  vss  12   0.9  2
+XAN_PDA  p an_ua  an_ua  vdd    vdd  16   0.9  2
+XAN_PDB  p an_ub  an_ub  vdd    vdd  16   0.9  2
+XAN_POA  p gdn    an_ua  vdd    vdd  16   0.9  2
+XAN_POB  p an_m   an_ub  vdd    vdd  16   0.9  2
+XAN_NMD  n an_m   an_m   vss    vss  8    0.9  2
+XAN_NMO  n an_q   an_m   vss    vss  8    0.9  2
+XAN_NMC  n gdn    vcn    an_q   vss  8    0.9  2
+XR1      r vdd    vss    x      vss  2    14.4 1
+XR2      r vdd    vss    z      vss  2    14.4 1
+XMG2     p vbg    vbg    z      vdd  8    3.6  2
+XMG1     p gv     vbg    x      vdd  8    3.6  2
+XMGS2    n vbg    bn     vss    vss  8    3.6  2
+XMGS1    n gv     bn     vss    vss  8    3.6  2
+XM2      p sref   gv     z      vdd  40   0.45 8
+XCG      c gv     -      vdd    -    6    6    1
+XRA      r sense  vss    vss    vss  2    7.2  1
+XRB      r sref   vss    vss    vss  2    7.2  1
+XMREF    p ibias  ibias  vdd    vdd  10   0.9  2
+XMBP     p bn     ibias  vdd    vdd  5    0.9  1
+XMBN     n bn     bn     vss    vss  2    0.9  1
+XMCP     p vcn    ibias  vdd    vdd  2.5  0.9  1
+XMCN1    n vcn    vcn    vc1    vss  8    0.9  2
+XMCN2    n vc1    vc1    vss    vss  8    0.9  2
+XMCS     n vcp    bn     vss    vss  1    0.9  1
+XMCP1    p vcp    vcp    vc3    vdd  16   0.9  2
+XMCP2    p vc3    vc3    vdd    vdd  16   0.9  2
+XMEN     p ibias  en     vdd    vdd  2    0.45 1
+XMENP    p enb    en     vdd    vdd  2    0.45 1
+XMENN    n enb    en     vss    vss  1    0.45 1
+XMOFFP   n gdp    enb    vss    vss  1    0.45 1
+XMOFFN   p gdn    en     vdd    vdd  2    0.45 1
+XMOFFG   p gv     en     vdd    vdd  2    0.45 1
+XMOFFB   n bn     enb    vss    vss  1    0.45 1
 """)
+
+
+def amplifier_loads(t, side):
+    """Mirror diodes beside their copies, drain-sharing pairs."""
+    a = f"X{side}_"
+    return [a + n for n in ("NDA", "NDA", "NCA", "NCA", "NCB", "NCB", "NDB", "NDB")]
 
 
 def replica_sense():
     t = REPLICA_SENSE
     groups = [
         Group("n", "vss", [
-            Row([resistor(t, "XRA", flip=True), resistor(t, "XRB", flip=True),
-                 single(t, "XMND"), single(t, "XMNC"), strip(t, ["XMBN1", "XMBN2"])]),
-            Row([OwnWell(single(t, "XMPD"), "out"), Spacer(0.6), OwnWell(single(t, "XMPC"), "dp")]),
+            Row([resistor(t, "XRA", flip=True), resistor(t, "XRB", flip=True)] + ladder(t, ["XR1", "XR2"], 2)
+                + ladder(t, ["XRZP", "XRZN"], 4)),
+            Row([single(t, "XMNP"), Tap("n", "vss", 4.0), strip(t, ["XMCN2", "XMCN1", "XMCN1", "XMCN2"])]),
+            Row([strip(t, amplifier_loads(t, "AP")), Tap("n", "vss", 4.0),
+                 strip(t, ["XAP_NMD", "XAP_NMD", "XAP_NMO", "XAP_NMO"])]),
+            Row([strip(t, amplifier_loads(t, "AN")), Tap("n", "vss", 4.0),
+                 strip(t, ["XAN_NMD", "XAN_NMD", "XAN_NMO", "XAN_NMC", "XAN_NMC", "XAN_NMO"])]),
+            Row([strip(t, ["XAP_MNA", "XAP_MNB", "XAP_MNB", "XAP_MNA"]), Tap("n", "vss", 4.0),
+                 strip(t, ["XAN_MNA", "XAN_MNB", "XAN_MNB", "XAN_MNA"])]),
+            Row([strip(t, ["XMGS1", "XMGS2", "XMGS2", "XMGS1"]), single(t, "XMBN"), Tap("n", "vss", 2.0),
+                 strip(t, ["XAP_MTN", "XAN_MTN"]), single(t, "XMCS"), strip(t, ["XMOFFP", "XMOFFB"]),
+                 single(t, "XMENN")]),
         ]),
         Group("p", "vdd", [
-            Row([strip(t, ["XMM1", "XMM2", "XMM2", "XMM1"]),
-                 strip(t, ["XMBP", "XMREF", "XMREF", "XMBP2"]), single(t, "XMEN")]),
+            Row([strip(t, ["XAP_MPA", "XAP_MPB", "XAP_MPB", "XAP_MPA"] * 2),
+                 strip(t, ["XAN_MPA", "XAN_MPB", "XAN_MPB", "XAN_MPA"] * 2)]),
+            Row([strip(t, ["XAP_PDA", "XAP_PDA", "XAP_POA", "XAP_PMC", "XAP_PMC", "XAP_POA",
+                           "XAP_PDB", "XAP_PDB", "XAP_POB", "XAP_POB"])]),
+            Row([strip(t, ["XAN_PDA", "XAN_PDA", "XAN_POA", "XAN_POA", "XAN_PDB", "XAN_PDB", "XAN_POB", "XAN_POB"]),
+                 strip(t, ["XMCP2", "XMCP1", "XMCP1", "XMCP2"])]),
+            Row([strip(t, ["XAP_MTP", "XMREF", "XMREF", "XAN_MTP"]), single(t, "XMBP"), single(t, "XMCP"),
+                 strip(t, ["XMG1", "XMG1"]), strip(t, ["XMG2", "XMG2"])]),
+            Row([single(t, "XM2"), single(t, "XMPP")]),
+            Row([strip(t, ["XMEN", "XMENP"]), strip(t, ["XMOFFN", "XMOFFG"])]),
+        ]),
+        Group("n", "vss", [
+            Row([capacitor(t, "XCCP"), capacitor(t, "XCCN"), capacitor(t, "XCG")]),
         ]),
     ]
     return check(t, Plan("replica_sense", groups, "dp dn out sense sref en ibias vdd vss".split()))
@@ -156,7 +234,7 @@ def replica_sense():
 # COMPARATOR
 
 COMPARATOR = devices("""
-XMREF  p ibias ibias  vdd  vdd  10   2    2
+XMREF  p ibias ibias  vdd  vdd  9.8  2    7
 XMTAIL p tail  ibias  vdd  vdd  20   2    4
 XM1    p a     inp    tail vdd  80   0.9  8
 XM2    p b     inn    tail vdd  80   0.9  8
@@ -175,10 +253,10 @@ XI2P   p lo    hi     vdd  vdd  4    0.45 1
 XI2N   n lo    hi     vss  vss  2    0.45 1
 XI3P   p cmp   lo     vdd  vdd  12   0.45 2
 XI3N   n cmp   lo     vss  vss  6    0.45 1
-XMH0   p h0    ibias  vdd  vdd  8.4  2    1
+XMH0   p h0    ibias  vdd  vdd  8.4  2    6
 XMH1   p h1    ibias  vdd  vdd  1.4  2    1
-XMH2   p h2    ibias  vdd  vdd  2.8  2    1
-XMH4   p h4    ibias  vdd  vdd  5.6  2    1
+XMH2   p h2    ibias  vdd  vdd  2.8  2    2
+XMH4   p h4    ibias  vdd  vdd  5.6  2    4
 XMS0   p ih    vss    h0   vdd  2    0.45 1
 XMS1   p ih    t0b    h1   vdd  2    0.45 1
 XMS2   p ih    t1b    h2   vdd  2    0.45 1
@@ -193,7 +271,6 @@ XMSP   p inp   lo     ih   vdd  4    0.45 1
 XMSN   p inn   hi     ih   vdd  4    0.45 1
 XMEN   p ibias en     vdd  vdd  2    0.45 1
 """)
-UNIT = 1.4              # I_h unit finger, 2.8 uA
 LOAD = 0.8              # load finger: 5 for each diode, 4 for each cross-coupled device
 
 
@@ -209,9 +286,10 @@ def comparator():
         Group("p", "vdd", [
             Row([strip(t, interleave(t, "XM1", "XM2", rows=2, row=0))]),
             Row([strip(t, interleave(t, "XM1", "XM2", rows=2, row=1))]),
-            Row([strip(t, ["XMH0", "XMH0", "XMH4", "XMH4", "XMH2", "XMH2", "XMH1"], unit=UNIT)]),
-            Row([strip(t, ["XMTAIL", "XMTAIL", "XMREF", "XMREF", "XMTAIL", "XMTAIL"])]),
-            Row([strip(t, ["XMH0", "XMH0", "XMH4", "XMH4", "XMH0", "XMH0"], unit=UNIT)]),
+            Row([strip(t, ["XMREF", "XMH0", "XMH0", "XMREF", "XMREF", "XMH4", "XMH4", "XMREF", "XMREF",
+                           "XMH2", "XMH2"])]),
+            Row([strip(t, ["XMTAIL"] * 4)]),
+            Row([strip(t, ["XMH1", "XMH0", "XMH0", "XMREF", "XMREF", "XMH4", "XMH4", "XMH0", "XMH0"])]),
             Row([strip(t, ["XMS0", "XMS1"]), strip(t, ["XMS2", "XMS4"]), strip(t, ["XMSP", "XMSN"]),
                  strip(t, ["XT0P", "XT1P"]), single(t, "XT2P")]),
             Row([strip(t, ["XM9", "XM9", "XM10", "XM10"]), single(t, "XMOFF"), single(t, "XI1P"),

@@ -20,6 +20,7 @@ VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+|nan|-?inf)\s*$")
 FAILURE = re.compile(r"(?im)^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|failed!")
 IMPEDANCE = re.compile(r"^output_impedance\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
 IMPEDANCE_CURRENTS_MA = (-40, -20, -10, -5, -2, -1, 0, 1, 2, 5, 10, 20, 40, 60, 80)
+TRIP_LEVELS = (0.125, 1.125)    # env_dc of the hysteresis run's levels beside its 0.625 V
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 LTE_SETTLE = 20e-6              # s, the inductor current's L/R is 3.2 us
 LTE_RECORD = 1e-3               # s
@@ -122,13 +123,31 @@ def impedance_table(text):
     return current, static, inductance
 
 
+def trip_table(figures, low=TRIP_LEVELS[0], high=TRIP_LEVELS[1]):
+    """Trip points at out = 2 low, 1.25 V and 2 high from one hysteresis run at env_dc = low
+    with env_also = high, which gives the trip points at both levels and the shift of those
+    at low from those at 0.625 V."""
+    if not 0 < low < 0.625 < high:
+        raise BenchError(f"hysteresis: levels {low} and {high} V do not lie either side of 0.625 V")
+    middle = (figures["band_up_ma"] / (1 + figures["trip_up_shift_pct"] / 100),
+              figures["band_down_ma"] / (1 + figures["trip_down_shift_pct"] / 100))
+    rows = ((figures["band_up_ma"], figures["band_down_ma"]), middle, (figures["also_up_ma"], figures["also_down_ma"]))
+    return (2 * low, 1.25, 2 * high), tuple(row[0] for row in rows), tuple(row[1] for row in rows)
+
+
 # BLOCK BENCHES
 
 def parameters(settings):
     """The model's parameters from the block benches at this corner."""
     hold = values(simulate("hold", "benches/hold.sp", settings), ("thold_ns", "pulse_ns", "delay_ns", "ron_p_ohm",
                   "ron_n_ohm", "qcycle_pc", "idd_ma"), "hold")
-    band = values(simulate("hysteresis", "benches/hysteresis.sp", settings), ("band_up_ma", "band_down_ma"), "hysteresis")
+    low, high = TRIP_LEVELS
+    text = simulate("hysteresis", "benches/hysteresis.sp", settings,
+                    ((".param env_dc=0.625", f".param env_dc={low}"), (".param env_also=0", f".param env_also={high}")))
+    trips = values(text, ("band_up_ma", "band_down_ma", "also_up_ma", "also_down_ma", "trip_up_shift_pct",
+                          "trip_down_shift_pct"), "hysteresis")
+    trip_out, trip_up, trip_down = trip_table(trips)
+    band = {"band_up_ma": trip_up[trip_out.index(1.25)], "band_down_ma": trip_down[trip_out.index(1.25)]}
     linear = values(simulate("linear_dc", "benches/linear_dc.sp", settings), ("idle_ma",), "linear_dc")
     text = simulate("linear_response", "benches/linear_response.sp", settings)
     response = values(text, ("static_ma", "gain", "lag_ns", "noise_uv", "noise_nv_1meg"), "linear_response")
@@ -141,7 +160,8 @@ def parameters(settings):
         quiescent_ma=response["static_ma"] + hold["idd_ma"], idle_ma=linear["idle_ma"],
         gain=response["gain"], lag_ns=response["lag_ns"],
         impedance_current_ma=current, static_error_mv=static, inductance_nh=inductance,
-        noise_uv=response["noise_uv"]), response["noise_nv_1meg"]
+        noise_uv=response["noise_uv"], trip_out_v=trip_out, trip_up_ma=trip_up, trip_down_ma=trip_down), \
+        response["noise_nv_1meg"]
 
 
 # FIGURES
@@ -194,6 +214,7 @@ def tracking(settings):
     show(predicted)
     show(measured, "_transistor")
     show(vars_of(params))
+    show(trip_figures(params))
     print(f"noise_nv_1meg = {noise_density:.6g}")
 
 
@@ -289,6 +310,15 @@ def lte_piece(settings):
     }
     show(predicted)
     show(measured, "_transistor")
+
+
+def trip_figures(params):
+    """The trip point table, one figure a row, named by out in units of 10 mV."""
+    figures = {}
+    for out, up, down in zip(params.trip_out_v, params.trip_up_ma, params.trip_down_ma):
+        figures[f"trip_up_ma_{round(out * 100)}"] = up
+        figures[f"trip_down_ma_{round(out * 100)}"] = down
+    return figures
 
 
 def vars_of(params):

@@ -29,6 +29,9 @@ class Parameters:
     static_error_mv: tuple
     inductance_nh: tuple
     noise_uv: float = float("nan")  # output noise, 1 kHz to 20 MHz, estimate from .noise
+    trip_out_v: tuple = ()      # trip points against out, in place of the band edges where given
+    trip_up_ma: tuple = ()
+    trip_down_ma: tuple = ()
 
     def __post_init__(self):
         numbers = [value for value in vars(self).values() if not isinstance(value, tuple)]
@@ -38,6 +41,15 @@ class Parameters:
                   self.ron_p_ohm, self.ron_n_ohm, self.qcycle_pc, self.quiescent_ma, self.idle_ma, self.gain, self.lag_ns]
         if not all(math.isfinite(value) for value in finite):
             raise ValueError(f"parameters must be finite: {self}")
+        trips = (self.trip_out_v, self.trip_up_ma, self.trip_down_ma)
+        if len({len(column) for column in trips}) != 1 or len(self.trip_out_v) == 1:
+            raise ValueError("the trip point table needs equal columns of two rows or more, or none")
+        if not all(isinstance(value, (int, float)) and math.isfinite(value) for column in trips for value in column):
+            raise ValueError("the trip point table must be finite numbers")
+        if any(b <= a for a, b in zip(self.trip_out_v, self.trip_out_v[1:])):
+            raise ValueError("the trip point table must rise in out")
+        if any(up <= down for up, down in zip(self.trip_up_ma, self.trip_down_ma)):
+            raise ValueError("each row of the trip point table must be a band")
         if self.band_up_ma <= self.band_down_ma:
             raise ValueError(f"band edges {self.band_down_ma} to {self.band_up_ma} mA are not a band")
         if min(self.thold_ns, self.pulse_ns, self.ron_p_ohm, self.ron_n_ohm, self.vdd, self.gain) <= 0 or self.delay_ns < 0:
@@ -94,7 +106,13 @@ def simulate(params, time, env, rload=RLOAD, cload=CLOAD, inductor_current=0.0):
     table_current = [value * 1e-3 for value in params.impedance_current_ma]
     table_error = [value * 1e-3 for value in params.static_error_mv]
     table_inductance = [value * 1e-9 for value in params.inductance_nh]
-    up, down = params.band_up_ma * 1e-3, params.band_down_ma * 1e-3
+    # trip points at the output level, where the hysteresis bench gave them against out
+    if params.trip_out_v:
+        ups = 1e-3 * np.interp(target, params.trip_out_v, params.trip_up_ma)
+        downs = 1e-3 * np.interp(target, params.trip_out_v, params.trip_down_ma)
+    else:
+        ups = np.full(len(time), params.band_up_ma * 1e-3)
+        downs = np.full(len(time), params.band_down_ma * 1e-3)
     hold, pulse = params.thold_ns * 1e-9, params.pulse_ns * 1e-9
     delay = int(round(params.delay_ns * 1e-9 / step))
     idle = params.idle_ma * 1e-3
@@ -119,9 +137,9 @@ def simulate(params, time, env, rload=RLOAD, cload=CLOAD, inductor_current=0.0):
 
         # comparator on the sensed linear-stage current
         linear = load[index] - current
-        if linear > up:
+        if linear > ups[index]:
             comparator = 1
-        elif linear < down:
+        elif linear < downs[index]:
             comparator = 0
 
         # hold-time limit and forced pulse; every edge of state restarts the timer

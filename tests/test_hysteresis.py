@@ -9,7 +9,8 @@ import stand_in  # noqa: E402
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "hysteresis.sp"
 VDD = 3.3
-FIGURES = {"iup", "idown", "band_ma", "band_ok", "band_up_ma", "band_down_ma"}
+FIGURES = {"iup", "idown", "band_ma", "band_ok", "band_up_ma", "band_down_ma",
+           "trip_up_shift_pct", "trip_down_shift_pct", "also_up_ma", "also_down_ma"}
 
 
 def control_section():
@@ -25,12 +26,12 @@ def deck_lines(prefixes):
 
 def rising(current_ma):
     """Time at which the rising ramp passes current_ma, in its fast or its slow part."""
-    amps = f"{current_ma}m"
+    amps = f"(({current_ma})*1e-3)"
     return f"(({amps} < up_from) ? ({amps} - i_start)/fast : t_up_from + ({amps} - up_from)/slow)"
 
 
 def falling(current_ma):
-    amps = f"{current_ma}m"
+    amps = f"(({current_ma})*1e-3)"
     return f"(({amps} > down_from) ? t_up_to + (up_to - {amps})/fast : t_down_from + (down_from - {amps})/slow)"
 
 
@@ -45,15 +46,23 @@ def edges(start, times):
     return "pwl(" + " ".join(points) + ")"
 
 
-def run(tmp_path, cmp_wave, drop_cmp=False):
-    """The deck's measures on its own ramp, with a stand-in for cmp."""
+def run(tmp_path, cmp_wave, drop_cmp=False, env_dc=None, env_also=None):
+    """The deck's measures on its own ramp and load, with a stand-in for cmp and for the
+    linear stage, which holds out at 2 env_dc."""
     cmp = "" if drop_cmp else f"Vcmp cmp 0 {cmp_wave}"
+    parameters = deck_lines((".param", ".csparam"))
+    if env_dc is not None:
+        assert ".param env_dc=0.625" in parameters
+        parameters = parameters.replace(".param env_dc=0.625", f".param env_dc={env_dc}")
+    if env_also is not None:
+        assert ".param env_also=0" in parameters
+        parameters = parameters.replace(".param env_also=0", f".param env_also={env_also}")
     deck = f"""hysteresis measures on stand-in waveforms
 .param vdd={VDD}
-{deck_lines((".param", ".csparam"))}
+{parameters}
 Vdd vdd 0 {VDD}
-Rout out 0 100
-{deck_lines(("Vramp", "Iramp"))}
+Vout out 0 {{2*env_dc}}
+{deck_lines(("Vpin", "Rl ", "Vret", "Vramp", "Iramp"))}
 {cmp}
 {control_section()}
 .end
@@ -135,3 +144,63 @@ def test_fall_after_the_run_prints_no_figure(tmp_path):
     figures, log = run(tmp_path, edges(0, [rising(5.3), "t_down_to + 50n"]))
     assert "error: " in log
     assert not figures
+
+
+# TRIP POINTS AWAY FROM MID-RANGE
+# The stand-in's trip points move with env_dc, the upper one up and the lower one in, by
+# unequal amounts, so that a swapped sign or trip point shows.
+
+def moving_edges(fall_in_reference=True):
+    up = "5.3 - 2*(env_dc - 0.625)"
+    down = "-6.1 - (env_dc - 0.625)"
+    fall = falling(down)
+    if not fall_in_reference:
+        fall = f"((env_dc < 0.6) ? {fall} : t_down_to + 50n)"
+    return edges(0, [rising(up), fall])
+
+
+def test_shift_of_each_trip_point(tmp_path):
+    figures, log = run(tmp_path, moving_edges(), env_dc=0.125)
+    assert "error" not in log.lower(), log
+    assert figures["band_up_ma"] == pytest.approx(6.3, abs=2e-3)
+    assert figures["band_down_ma"] == pytest.approx(-5.6, abs=2e-3)
+    assert figures["trip_up_shift_pct"] == pytest.approx(100*(6.3/5.3 - 1), abs=0.05)
+    assert figures["trip_down_shift_pct"] == pytest.approx(100*(5.6/6.1 - 1), abs=0.05)
+
+
+def test_shift_of_each_trip_point_above_mid_range(tmp_path):
+    figures, log = run(tmp_path, moving_edges(), env_dc=1.125)
+    assert "error" not in log.lower(), log
+    assert figures["trip_up_shift_pct"] == pytest.approx(100*(4.3/5.3 - 1), abs=0.05)
+    assert figures["trip_down_shift_pct"] == pytest.approx(100*(6.6/6.1 - 1), abs=0.05)
+
+
+def test_no_shift_at_mid_range(tmp_path):
+    figures, log = run(tmp_path, moving_edges())
+    assert "error" not in log.lower(), log
+    assert "trip_up_shift_pct" not in figures and "trip_down_shift_pct" not in figures
+    assert figures["band_ma"] == pytest.approx(11.4, abs=4e-3)
+
+
+def test_missing_reference_edge_prints_no_shift(tmp_path):
+    figures, log = run(tmp_path, moving_edges(fall_in_reference=False), env_dc=0.125)
+    assert "error: no trip point shift without both runs" in log
+    assert "trip_up_shift_pct" not in figures and "trip_down_shift_pct" not in figures
+
+
+def test_three_levels_in_one_run(tmp_path):
+    figures, log = run(tmp_path, moving_edges(), env_dc=0.125, env_also=1.125)
+    assert "error" not in log.lower(), log
+    assert figures["band_up_ma"] == pytest.approx(6.3, abs=2e-3)
+    assert figures["band_down_ma"] == pytest.approx(-5.6, abs=2e-3)
+    assert figures["also_up_ma"] == pytest.approx(4.3, abs=2e-3)
+    assert figures["also_down_ma"] == pytest.approx(-6.6, abs=2e-3)
+    assert figures["trip_up_shift_pct"] == pytest.approx(100*(6.3/5.3 - 1), abs=0.05)
+    assert figures["trip_down_shift_pct"] == pytest.approx(100*(5.6/6.1 - 1), abs=0.05)
+
+
+def test_second_level_alone_at_mid_range_is_not_run(tmp_path):
+    figures, log = run(tmp_path, moving_edges(), env_also=1.125)
+    assert "error" not in log.lower(), log
+    assert not {"also_up_ma", "also_down_ma", "trip_up_shift_pct"} & set(figures)
+    assert figures["band_ma"] == pytest.approx(11.4, abs=4e-3)

@@ -54,6 +54,26 @@ def test_wider_band_switches_slower():
     assert ratio == pytest.approx(2, rel=0.05)
 
 
+def triangle_mhz(params, level, band_ma):
+    out = params.gain * level
+    load = out / model.RLOAD
+    rise = (params.vdd - out - load * model.INDUCTOR_RESISTANCE) / model.INDUCTANCE
+    fall = (out + load * model.INDUCTOR_RESISTANCE) / model.INDUCTANCE
+    return 1 / (band_ma * 1e-3 / rise + band_ma * 1e-3 / fall) / 1e6
+
+
+@pytest.mark.parametrize("level, band_ma", [(0.125, 5.6), (0.625, 11.2), (1.125, 22.4), (0.375, 8.4)])
+def test_trip_points_taken_at_the_output_level(level, band_ma):
+    # The table's band doubles from each row to the next, so a row taken at the wrong
+    # level, or the table read upside down, moves f_sw by a factor of 2 or more.
+    # 5 V, because at 2.25 V and 3.3 V the inductor's own drop leaves it no rising slope.
+    params = parameters(vdd=5.0, trip_out_v=(0.25, 1.25, 2.25), trip_up_ma=(3.0, 5.6, 11.0),
+                        trip_down_ma=(-2.6, -5.6, -11.4))
+    time, env = constant_envelope(level=level)
+    wave = model.simulate(params, time, env, inductor_current=params.gain * level / model.RLOAD)
+    assert fsw_mhz(params, time, wave) == pytest.approx(triangle_mhz(params, level, band_ma), rel=0.05)
+
+
 def test_hold_limit_forces_a_pulse_after_each_hold_time():
     params = parameters(band_up_ma=1000, band_down_ma=-1000, thold_ns=800, pulse_ns=50)
     time, env = constant_envelope()
@@ -147,6 +167,11 @@ def test_gate_charge_costs_its_power():
     dict(impedance_current_ma=(-100, 0, 100)),
     dict(static_error_mv=(0, float("inf"))),
     dict(vdd="3.3"),
+    dict(trip_out_v=(0.25, 2.25), trip_up_ma=(5.6,), trip_down_ma=(-5.6, -5.6)),
+    dict(trip_out_v=(2.25, 0.25), trip_up_ma=(5.6, 5.6), trip_down_ma=(-5.6, -5.6)),
+    dict(trip_out_v=(0.25, 2.25), trip_up_ma=(5.6, -6.0), trip_down_ma=(-5.6, -5.6)),
+    dict(trip_out_v=(0.25, 2.25), trip_up_ma=(5.6, float("nan")), trip_down_ma=(-5.6, -5.6)),
+    dict(trip_out_v=(1.25,), trip_up_ma=(5.6,), trip_down_ma=(-5.6,)),
 ])
 def test_bad_parameters_fail(changes):
     with pytest.raises(ValueError):
@@ -173,6 +198,31 @@ def test_fsw_error_is_taken_against_the_transistors():
     assert bench.fsw_error_pct(1.0, 1.25) == pytest.approx(20)
     with pytest.raises(bench.BenchError):
         bench.fsw_error_pct(1.0, 0.0)
+
+
+def hysteresis_run(low, high, up_shift, down_shift):
+    return dict(band_up_ma=low[0], band_down_ma=low[1], also_up_ma=high[0], also_down_ma=high[1],
+                trip_up_shift_pct=up_shift, trip_down_shift_pct=down_shift)
+
+
+def test_trip_table_from_one_run_at_three_levels():
+    # At 1.25 V the trip points are 5.5 and -5.2 mA.
+    out, up, down = bench.trip_table(hysteresis_run((5.555, -4.992), (5.39, -5.356), 1.0, -4.0))
+    assert out == (0.25, 1.25, 2.25)
+    assert up == pytest.approx((5.555, 5.5, 5.39))
+    assert down == pytest.approx((-4.992, -5.2, -5.356))
+
+
+def test_trip_table_levels_on_one_side_fail():
+    with pytest.raises(bench.BenchError):
+        bench.trip_table(hysteresis_run((5.555, -4.992), (5.39, -5.356), 1.0, -4.0), low=0.125, high=0.5)
+
+
+def test_trip_table_missing_level_fails():
+    figures = hysteresis_run((5.555, -4.992), (5.39, -5.356), 1.0, -4.0)
+    del figures["also_up_ma"]
+    with pytest.raises(KeyError):
+        bench.trip_table(figures)
 
 
 def test_spice_numbers():

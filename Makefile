@@ -48,12 +48,13 @@ sizing:
 	$(PYTHON) sizing/gmid.py
 	$(PYTHON) sizing/delay.py
 
-# band at every corner without mismatch, recorded whether it passes or not
+# band at every corner without mismatch, and the shift of each trip point at out 0.25 and
+# 2.25 V, recorded whether they pass or not
 hysteresis-corners: extracted
 	@mkdir -p runs
 	@echo "# hysteresis band, drawn core from its merged extraction, no mismatch, written by make hysteresis-corners ($$(date -u +%Y-%m-%d))" > runs/hysteresis_corners.txt
 	@for corner in $(CORNERS); do \
-	  signoff sim $(CONFIG) hysteresis --corner $$corner --samples 0 2>&1 | grep "^hysteresis" >> runs/hysteresis_corners.txt \
+	  signoff sim $(CONFIG) hysteresis --corner $$corner --at env_dc=0.625,0.125,1.125 --samples 0 2>&1 | grep "^hysteresis" >> runs/hysteresis_corners.txt \
 	    || echo "$$corner: run failed" >> runs/hysteresis_corners.txt; \
 	done
 	@cat runs/hysteresis_corners.txt

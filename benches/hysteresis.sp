@@ -7,10 +7,11 @@ current hysteresis band of the sense chain
 * through them. A trip point read outside its window, or less than guard after it opens, is an
 * error and no figure is printed.
 * The windows hold both trip points of every band from 8.4 to 14.0 mA whose centre is within
-* 1.5 mA of zero. Over the corners the trip points sit at 5.3 to 6.7 mA either way, and the
-* 20 samples at slow_cold have centres from -1.03 to 0.68 mA.
-* cmp crosses vdd/2 27 to 48 ns after the trip (slow_hot the longest), from the band read at
-* 0.5, 1 and 2 mA/us. At 1 mA/us this widens the band by 0.05 to 0.10 mA, under 0.9% of 11.2 mA.
+* 1.5 mA of zero. Over the corners the trip points sit at 4.9 to 6.5 mA either way, and the
+* 20 samples at slow_cold have centres from -0.84 to 0.78 mA.
+* cmp crosses vdd/2 about 50 to 57 ns after the trip (slow_hot the longest, with the replica
+* drain loops in the sense path), from the band read at 0.5, 1 and 2 mA/us at typ, slow_hot and
+* fast_cold. At 1 mA/us this widens the band by 0.10 to 0.11 mA, about 1% of 11.2 mA.
 .param i_start=-10m
 .param up_from=2.5m up_to=8.5m
 .param down_from=-2.5m down_to=-8.5m

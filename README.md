@@ -120,7 +120,8 @@ The flow also needs ngspice 45, Magic and netgen (which signoff runs), the IHP S
 | `make layout` | GDS of the four core cells from layout/core.py | build/layout/ |
 | `make extracted` | Magic's netlists through `signoff extract`, and the same with each array's fingers merged (layout/merge.py) | build/extracted/, build/merged/ |
 | `make picture` | PNG of the drawn core ($PYTHON_EXE with the klayout module) | doc/core_layout.png |
-| `make hysteresis-corners` | hysteresis bench at the five corners without mismatch | runs/hysteresis_corners.txt |
+| `make hysteresis-corners` | hysteresis bench at the five corners without mismatch, at env 0.625, 0.125 and 1.125 V | runs/hysteresis_corners.txt |
+| `make replica-drains` | dp and dn against out over -50 to +100 mA of load current at env 0.125, 0.625 and 1.125 V and the five corners | runs/replica_drains.txt |
 | `make crossed-corners` | each block's shortest bench at seven crossings of process, supply, temperature and passives, outside CI | runs/crossed_corners.txt |
 | `make sizing` | gm/ID and inverter-chain delay tables from the kit | sizing/tables/ |
 | `make thold-sweep` | the model at each corner with t_hold moved 10% each way, and the edges of its f_sw plateau | runs/thold_sweep.txt |
@@ -183,7 +184,7 @@ The model and lte benches run their block benches for themselves, because benche
 | File | Kind | What it judges |
 |---|---|---|
 | signoff/hilotrack.toml | models | every locked row of the whole circuit at the five corners, the project's own rows and the bias fault. ota, output_stage, replica_sense and comparator are simulated from build/merged |
-| signoff/hilotrack_core.toml | analog | DRC and LVS of the four drawn cells, the 1-dB bandwidth and the peaking at 220 ohm on Magic's own extraction at the five corners, and the layout fault |
+| signoff/hilotrack_core.toml | analog | DRC and LVS of the four drawn cells, the 1-dB bandwidth, the peaking at 220 ohm and the hysteresis band on Magic's own extraction at the five corners, and the layout fault |
 
 Magic extracts one transistor per finger (895 in the four cells, against 94 in the schematics). layout/merge.py writes identical fingers back as one device with m copies, which keeps every capacitor and leaves 194 transistors. The 31 dummies whose four terminals share one net stay in, although they carry no current and no charge, because each takes a mismatch draw and leaving them out changes which draws the other devices get (doc/failures/class-ab-idle-spread.md). signoff accepts these netlists through its `extracted` key. The bandwidth row of the core configuration is judged on Magic's own netlists.
 
@@ -193,10 +194,10 @@ Magic extracts one transistor per finger (895 in the four cells, against 94 in t
 |---|---|---|
 | ota | circuits/ota.spice | PMOS-input folded cascode, 650 uA tail into a 320/0.9 um pair, 92 uA folded branches, floating class-AB copy in the summing branch |
 | output_stage | circuits/output_stage.spice | 1.2 mm PMOS and 0.6 mm NMOS output devices in 200 fingers each, with one finger of each (the replicas) brought out as dp and dn, translinear class-AB control for 4.1 mA idle, 0.86 pF Miller capacitors with 2.1 kohm zero resistors, 8k/8k divider with a 0.38 pF feed-forward capacitor |
-| replica_sense | circuits/replica_sense.spice | replica drains held at out by matched diode-cascode pairs, 1 kohm to vss on each side |
-| comparator | circuits/comparator.spice | PMOS pair with a cross-coupled load at 0.8 of its diodes, I_h = (6 + code) x 2.8 uA steered into sense or sref by cmp |
+| replica_sense | circuits/replica_sense.spice | each replica drain held at out by a rail-to-rail amplifier around a pass device (NMOS from dp into the sense resistor, PMOS from R1 into dn), 1 pF Miller capacitors with 10 kohm zero resistors, the NMOS replica current copied from R1 onto R2 by a common-gate pair at the top rail, 1 kohm to vss on each side |
+| comparator | circuits/comparator.spice | PMOS pair with a cross-coupled load at 0.8 of its diodes, I_h = (6 + code) units of 1.4 um against a reference of seven units (28 uA at mid-code), steered into sense or sref by cmp |
 | switch_driver | circuits/switch_driver.spice | hold timer (t_hold 820 ns at typ) with restart on every output edge, forced pulse timed by an rppd and cap_cmim ramp against vdd/2, dead-time interlock, tapered chains, 8.4 mm PMOS and 2.0 mm NMOS switches, power-down sequence with one-shot rectifiers, zero-current detection and an 8 us timer |
-| bias | circuits/bias.spice | beta multiplier plus V_GS/R leg, start-up, ready after the currents settle, five 20 uA sinks |
+| bias | circuits/bias.spice | beta multiplier plus V_GS/R leg, start-up, ready after the currents settle, five 20 uA sinks (19.3 uA for the comparator, which centres the band over the corners) |
 | linear_stage, hilotrack | circuits/linear_stage.spice, circuits/hilotrack.spice | wiring levels |
 
 The pins of the top level are env, out, lx, en, trim2, trim1, trim0, vdd and vss. trim[2:0] sets I_h from 0.6 to 1.3 times its mid-code value in steps of 0.1. The design has no synthesised logic, because the specification asks for none. The driver's gates are transistor-level and are judged by the hold, dead_time and power_down benches.
@@ -207,7 +208,8 @@ layout/core.py holds a device table and a floorplan for each cell, and layout/dr
 
 - The output arrays are two-finger units in three rows. The replica is one finger of a unit in the middle of the middle row, with the same poly bus, gate strap and neighbours as every other finger. Only its drain metal differs.
 - The OTA's input pair is common-centroid over two rows with dummies, each row cut in two by an n-well tie to keep its middle within the latch-up distance, and its folding sinks and summing mirror are interleaved.
-- The comparator's input pair is common-centroid over two rows, and its four load devices share one centroid in 0.8 um fingers. The I_h units sit in two rows on either side of the reference.
+- The comparator's input pair is common-centroid over two rows, and its four load devices share one centroid in 0.8 um fingers. The I_h units and the seven units of their reference share two rows of 1.4 um fingers, on either side of the tail.
+- In replica_sense each amplifier's mirror diodes sit beside their copies in drain-sharing pairs, its input pairs are ABBA strips, and R1 and R2 are interleaved in two segments each.
 - Every strip ends in a shorted dummy. NMOS groups have a substrate ring and PMOS groups an n-well ring, with well ties at both ends of every row.
 
 ![drawn core](doc/core_layout.png)
@@ -219,7 +221,7 @@ The picture is made by layout/picture.py (`make picture`) from the GDS of `make 
 | Bench | Deck | Figures |
 |---|---|---|
 | tracking | benches/tracking.sp with benches/tracking_figures.py | error_mv, efficiency_pct, fsw_mhz, share_pct, ripple_mv; fenv sets the envelope and tmax the step ceiling |
-| hysteresis | benches/hysteresis.sp | band_ma, band_ok |
+| hysteresis | benches/hysteresis.sp | band_ma, band_ok, band_up_ma and band_down_ma at env_dc (0.625 V unless set); away from 0.625 V also trip_up_shift_pct and trip_down_shift_pct against a second run at 0.625 V, and with env_also set also_up_ma and also_down_ma at that level |
 | closed_loop | benches/closed_loop.sp | bw1db_mhz and peaking_db into rload (22 ohm unless set), and the gain in dB against frequency in closed_loop.dat |
 | loop_gain | benches/loop_gain.sp | pm_deg and ugf_mhz into rload by voltage and current injection, pm_noload_deg with the 20 pF alone, pm_single_deg from the voltage injection alone, peak_predicted_db of the closed loop |
 | quiescent | benches/quiescent.sp | idd_ma |
@@ -227,17 +229,18 @@ The picture is made by layout/picture.py (`make picture`) from the GDS of `make 
 | hold | benches/hold.sp | thold_ns, pulse_ns, spacing_ns, restart_error_pct, dead_time_ns, delay_ns |
 | linear_dc | benches/linear_dc.sp | offset_mv, idle_ma, offsets at both ends of the input range |
 | dead_time | benches/dead_time.sp | dead_time_ns at one cmp edge each way, short enough for mismatch samples |
+| replica_drains (runs/model_runs.toml) | benches/replica_drains.sp | dp_follows_ma and dn_follows_ma, the source and sink currents up to which each drain stays within 10 mV of out, and dp_trip_error_mv and dn_trip_error_mv within 10 mA of zero, at env_dc |
 | power_down | benches/power_down.sp | out_min_v and out_to_vdd_v in every case, residual_ma, active_fall_us, active_lag_ns and late_drive_v when en falls at the peak inductor current with 22 ohm (case 1) or at either band edge with no load (cases 2 and 3), early_drive_v when en rises with no load (case 4) |
 
 The ripple is taken as the largest deviation of out - 2 env from its fit by the DC term and the first three envelope harmonics, over 4 to 8 us. The transient benches of the whole circuit (tracking, quiescent, power_down) start near their steady state: the supply on, en high (low in power_down case 4), the bias ready timer charged, out at twice the envelope and the inductor at about its current at that instant. They run from zero with uic, so no DC operating point of the driver's latches is solved, and the driver switches within 0.1 us. The tracking run starts with 35 mA in the inductor (33.6 mA at typ at the start of an envelope period), takes the error from 4 us and the other figures over 4 to 8 us, and ends at 8 us. power_down case 1 ends 1.2 us after active falls and case 4 0.4 us after ready rises. The bias's start from zero, on supply ramps and an enable step, is judged by the startup bench, and the whole circuit's start on en rising by power_down case 4. Steps are held short, because a Newton iterate far from the solution can carry a NaN out of the kit's PSP model and stop the run (doc/failures/bench-timestep-collapse.md). The tracking and power_down decks have a 0.7 ns step ceiling and 0.5 ns for the 250 kHz case, the quiescent deck 1 ns, and the hysteresis deck 5 ns with first-order integration.
 
-The hysteresis deck starts from its operating point at -10 mA, where cmp can only be low, and ramps the load current at 20 mA/us between two windows (2.5 to 8.5 mA and -8.5 to -2.5 mA), through which it ramps at 1 mA/us. A trip point outside its window, or within 200 ns of the window opening, fails the run. The windows hold every band from 8.4 to 14.0 mA whose centre is within 1.5 mA of zero (the 20 samples at slow_cold centre within 1.03 mA), so a sample far outside the row's window fails the row outright instead of counting as one of the 20. The comparator's delay of 27 to 48 ns over the corners widens the band by 0.05 to 0.10 mA at that slope, under 0.9% of 11.2 mA. The quiescent deck averages the supply current over whole switching cycles, from the first rising edge of lx after 0.5 us to the last one, because a fixed window over the idle switching at about 1 MHz read up to 0.04 mA off.
+The hysteresis deck starts from its operating point at -10 mA, where cmp can only be low, and ramps the load current at 20 mA/us between two windows (2.5 to 8.5 mA and -8.5 to -2.5 mA), through which it ramps at 1 mA/us. A trip point outside its window, or within 200 ns of the window opening, fails the run. The windows hold every band from 8.4 to 14.0 mA whose centre is within 1.5 mA of zero (the 20 samples at slow_cold centre within -0.84 to 0.78 mA), so a sample far outside the row's window fails the row outright instead of counting as one of the 20. The sense chain's delay of about 50 to 57 ns (the comparator and the replica drain loops, from the band at 0.5, 1 and 2 mA/us at typ, slow_hot and fast_cold) widens the band by 0.10 to 0.11 mA at that slope, about 1% of 11.2 mA. Away from env_dc = 0.625 V the deck runs a second time at 0.625 V for the reference of each trip point, and with env_also set it runs a level between the two, so that the model gets three levels from one run. The band_corners row of the core configuration narrows the slow windows to 4.0 to 7.5 mA either way, because without mismatch the trip points lie within 4.9 to 6.5 mA. The quiescent deck averages the supply current over whole switching cycles, from the first rising edge of lx after 0.5 us to the last one, because a fixed window over the idle switching at about 1 MHz read up to 0.04 mA off.
 
 ## Model
 
 model/hilotrack_model.py is a time-step model of the whole circuit on a 1 ns grid. It carries:
 
-- the inductor current between the comparator's two trip points, with the driver delay, the hold-time limit and the forced pulse, and a timer that restarts on every edge of the driver state
+- the inductor current between the comparator's two trip points, taken at the output level from a table at 0.25, 1.25 and 2.25 V, with the driver delay, the hold-time limit and the forced pulse, and a timer that restarts on every edge of the driver state
 - the power switches as their on-resistances, and the inductor as 56 uH with 17.6 ohm
 - the linear stage as its gain and a first-order lag, plus an output error that depends on the linear stage's current, the static error and an inductance, both read against that current, so the class-AB crossover enters as it is measured
 - the supply current as the class-AB PMOS current (with the product of the two output currents held at the idle current squared), the PMOS switch current, the charge of one switching cycle at each turn-on, and the rest of the quiescent current
@@ -248,7 +251,7 @@ The model takes its parameters at each corner from block benches that it runs it
 
 | Parameter | Bench |
 |---|---|
-| trip points of the comparator | benches/hysteresis.sp, band_up_ma and band_down_ma |
+| trip points of the comparator at out 0.25, 1.25 and 2.25 V | benches/hysteresis.sp at env_dc 0.125 V with env_also 1.125 V: band_up_ma, band_down_ma, also_up_ma, also_down_ma, and the shifts that give the trip points at 0.625 V |
 | t_hold, forced pulse, driver delay, switch resistances, charge of one cycle, driver current | benches/hold.sp |
 | class-AB idle current | benches/linear_dc.sp |
 | gain, lag, output error against current, supply current at rest, output noise | benches/linear_response.sp |

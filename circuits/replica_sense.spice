@@ -4,10 +4,11 @@
 * Each replica drain is held at out by an amplifier around a pass device. A cascode cannot
 * cover out from 0.25 to 2.25 V at 3.0 V, because its gate would sit a Vgs beyond a rail at
 * one end. The pass devices are not cascodes, so the sense current follows the replica
-* current within the loop's bandwidth (9 to 25 MHz, 69 degrees or more over the corners),
-* and the Miller capacitor from the pass gate to the drain sets that bandwidth. The
-* pass gm falls to 0.2 mS at the class-AB minimum, which would put the Miller zero near
-* crossover, so each capacitor has a zero-nulling resistor.
+* current within the loop's bandwidth, which the Miller capacitor from the pass gate to the
+* drain sets (crossover 3 to 165 MHz with 70 degrees or more over the corners, levels and
+* load currents of -30 to +30 mA, schematic). The pass gm falls to 0.2 mS at the class-AB
+* minimum, which would put the Miller zero near crossover, so each capacitor has a
+* zero-nulling resistor.
 XMNP dp gdp sense vss sg13_hv_nmos w=20u l=0.45u ng=4               ; 0.5 mA in triode with dp 20 mV above sense
 XCCP gdpz dp cap_cmim w=26e-6 l=26e-6                               ; 1 pF
 XRZP gdp gdpz vss rppd w=1e-6 l=38e-6 b=0                           ; 10 kohm, zero in the left half plane above 0.1 mS
@@ -70,7 +71,7 @@ XMG1 gv vbg x vdd sg13_hv_pmos w=8u l=3.6u ng=2
 XMGS2 vbg bn vss vss sg13_hv_nmos w=8u l=3.6u ng=2                 ; 10 uA, 1.5% sigma, which the pair sees as 1 mV
 XMGS1 gv bn vss vss sg13_hv_nmos w=8u l=3.6u ng=2
 XM2 sref gv z vdd sg13_hv_pmos w=40u l=0.45u ng=8
-XCG gv vdd cap_cmim w=6e-6 l=6e-6                                   ; dominant pole of the copy loop
+XCG gv vdd cap_cmim w=6e-6 l=6e-6                                   ; dominant pole of the copy loop, 63 degrees or more
 
 * SENSE RESISTORS
 * R_sense 1 kohm to vss on each side, so sense - sref = R (Ip - In) / 200.

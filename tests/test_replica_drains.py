@@ -38,22 +38,15 @@ DP = "v(out) + 0.002 + max(i(vload) - 0.0405, 0)"
 DN = "v(out) - 0.003 - max(-i(vload) - 0.0305, 0)"
 
 
-def test_following_range_and_trip_errors(tmp_path):
-    figures, log = run(tmp_path, DP, DN)
+@pytest.mark.parametrize("dp, dn, expected", [
+    (DP, DN, dict(dp_follows_ma=48, dn_follows_ma=37, dp_trip_error_mv=2, dn_trip_error_mv=3)),
+    ("v(out) - 0.004", "v(out) + 0.001", dict(dp_follows_ma=100, dn_follows_ma=50, dp_trip_error_mv=4, dn_trip_error_mv=1)),
+])
+def test_following_range_and_trip_errors(tmp_path, dp, dn, expected):
+    figures, log = run(tmp_path, dp, dn)
     assert "error:" not in log.lower(), log
-    assert figures["dp_follows_ma"] == pytest.approx(48, abs=1e-6)
-    assert figures["dn_follows_ma"] == pytest.approx(37, abs=1e-6)
-    assert figures["dp_trip_error_mv"] == pytest.approx(2, abs=1e-3)
-    assert figures["dn_trip_error_mv"] == pytest.approx(3, abs=1e-3)
-
-
-def test_drains_that_follow_over_the_whole_sweep(tmp_path):
-    figures, log = run(tmp_path, "v(out) - 0.004", "v(out) + 0.001")
-    assert "error:" not in log.lower(), log
-    assert figures["dp_follows_ma"] == pytest.approx(100, abs=1e-6)
-    assert figures["dn_follows_ma"] == pytest.approx(50, abs=1e-6)
-    assert figures["dp_trip_error_mv"] == pytest.approx(4, abs=1e-3)
-    assert figures["dn_trip_error_mv"] == pytest.approx(1, abs=1e-3)
+    for name, value in expected.items():
+        assert figures[name] == pytest.approx(value, abs=1e-3), name
 
 
 def test_error_at_zero_current_gives_no_range(tmp_path):

@@ -16,73 +16,82 @@ The core (ota, output_stage, replica_sense, comparator) is drawn by one gdstk sc
 
 ## Results
 
-Every figure in the first three tables comes from one `make check` run on a clean clone of commit e4dde4b, 2026-12-21, on 8 cores. ota, output_stage, replica_sense and comparator are simulated from their extraction with the fingers of each array merged (build/merged), and switch_driver and bias from their schematics. The tracking figures use the test waveform 0.625 + 0.5 sin(2 pi 500 kHz t) V into 22 ohm with 20 pF, trim at mid-code 100, from a start near steady state (see Benches). The run ended in SIGNOFF PASS for signoff/hilotrack_core.toml and SIGNOFF PASS for signoff/hilotrack.toml. The datasheet (doc/datasheet.md) gives the same run as min, typ and max with the model's figures.
+Every figure in the first three tables comes from one `make check` run on a clean clone of commit 1d8954b, 2026-12-21, on 8 cores. ota, output_stage, replica_sense and comparator are simulated from their extraction with the fingers of each array merged (build/merged), and switch_driver and bias from their schematics. The tracking figures use the test waveform 0.625 + 0.5 sin(2 pi 500 kHz t) V into 22 ohm with 20 pF, trim at mid-code 100, from a start near steady state (see Benches). The run ended in SIGNOFF PASS for signoff/hilotrack_core.toml and SIGNOFF PASS for signoff/hilotrack.toml. The datasheet (doc/datasheet.md) gives the same run as min, typ and max with the model's figures.
 
 | Row | Limit | typ | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|---|
-| Buck share of the load current (%) | at least 50 | 69.4 | 61.3 | 61.0 | 79.3 | 78.9 |
+| Buck share of the load current (%) | at least 50 | 69.7 | 61.6 | 61.3 | 79.5 | 79.1 |
 | Tracking error, peak (mV) | at most 50 | 17.8 | 16.9 | 24.7 | 11.9 | 17.9 |
-| Efficiency (%) | at least 45 | 54.1 | 58.6 | 59.0 | 49.6 | 49.9 |
+| Efficiency (%) | at least 45 | 53.8 | 58.4 | 58.8 | 49.3 | 49.8 |
 | Average f_sw (MHz) | 0.5 to 2 | 1.0 | 1.0 | 1.0 | 1.5 | 1.5 |
 | Model against transistors, average f_sw (%) | at most 15 | 0 | 0 | 0 | 0 | 0 |
 | 1-dB bandwidth, 22 ohm (MHz) | at least 10 | 20.3 | 18.6 | 13.0 | 33.4 | 22.9 |
-| 1-dB bandwidth on Magic's own extraction (MHz) | at least 10 | 20.3 | 18.6 | 13.0 | 33.3 | 22.9 |
-| Phase margin, 22 ohm (deg) | at least 50 | 78.9 | 83.2 | 82.1 | 75.3 | 75.0 |
-| Phase margin, 220 ohm (deg) | at least 50 | 68.4 | 73.9 | 71.9 | 65.5 | 60.7 |
-| Bias start-up, worst case (us) | at most 5 | 0.11 | 0.13 | 0.13 | 0.09 | 0.10 |
+| 1-dB bandwidth on Magic's own extraction (MHz) | at least 10 | 20.3 | 18.6 | 13.0 | 33.4 | 22.9 |
+| Phase margin, 22 ohm (deg) | at least 50 | 78.9 | 83.2 | 82.1 | 75.2 | 75.0 |
+| Phase margin, 220 ohm (deg) | at least 50 | 68.3 | 73.7 | 71.9 | 65.4 | 60.6 |
+| Bias start-up, worst case (us) | at most 5 | 0.11 | 0.13 | 0.14 | 0.09 | 0.10 |
 | Output ripple at f_sw (mV, stretch) | at most 10 | 5.6 | 5.3 | 8.9 | 3.2 | 5.7 |
-| LTE efficiency, model (%, stretch) | at least 50 | 46.4 | 49.1 | 49.3 | 43.4 | 43.8 |
-| Phase margin, 20 pF and no load (deg) | at least 45 | 60.4 | 60.5 | 62.3 | 59.8 | 54.2 |
-| Closed-loop peaking, 220 ohm (dB) | at most 2 | 0.01 | 0.00 | 0.00 | 0.20 | 0.39 |
+| LTE efficiency, model (%, stretch) | at least 50 | 46.3 | 49.0 | 49.2 | 43.3 | 43.7 |
+| Phase margin, 20 pF and no load (deg) | at least 45 | 60.2 | 60.1 | 62.0 | 59.7 | 54.0 |
+| Closed-loop peaking, 220 ohm (dB) | at most 2 | 0.01 | 0.00 | 0.00 | 0.21 | 0.39 |
 | Closed-loop peaking, 220 ohm, Magic's own extraction (dB) | at most 2 | 0.01 | 0.00 | 0.00 | 0.21 | 0.39 |
+| Hysteresis band without mismatch, Magic's own extraction (mA) | 10.08 to 12.32 | 11.09 | 10.37 | 10.22 | 12.13 | 12.10 |
 | Dead time, shorter transition (ns) | 3 to 6 | 4.1 | 4.9 | 5.1 | 3.3 | 3.5 |
 | Forced pulse (ns) | 40 to 60 | 49.3 | 57.8 | 56.8 | 41.9 | 41.6 |
 | Driver delay, cmp to lx (ns) | at most 25 | 5.9 | 6.7 | 7.5 | 4.6 | 5.2 |
 | Hold-time restart error (%) | at most 2 | 0.009 | 0.009 | 0.010 | 0.010 | 0.010 |
 | t_hold (ns) | 10% inside the model's plateau | 822 | 983 | 1006 | 661 | 676 |
 
-The last eight rows are the project's own, from the stability plan, the driver budget and the model's plateau analysis (runs/thold_sweep.txt, whose limits of 806 to 1086 ns at typ, 723 to 1141 and 721 to 1144 ns at the slow corners and 604 to 723 and 606 to 721 ns at the fast corners are held by the hold_time rows). The others are the specification's. The ripple stretch row is met at every corner as the bench measures it, but its fit of the envelope harmonics also removes the switching ripple's fundamental, because f_sw locks to a harmonic of the envelope (J4 in doc/design_review.rst, listed in signoff/pending as ripple_method). The LTE stretch row is missed at every corner (doc/failures/lte-efficiency.md), and its locked row carries the out_of_reach records.
+The last nine rows are the project's own, from the stability plan, the sense-chain plan, the driver budget and the model's plateau analysis (runs/thold_sweep.txt, whose limits of 806 to 1085 ns at typ, 725 to 1140 and 723 to 1143 ns at the slow corners and 604 to 723 and 606 to 721 ns at the fast corners are held by the hold_time rows). The others are the specification's. The ripple stretch row is met at every corner as the bench measures it, but its fit of the envelope harmonics also removes the switching ripple's fundamental, because f_sw locks to a harmonic of the envelope (J4 in doc/design_review.rst, listed in signoff/pending as ripple_method). The LTE stretch row is missed at every corner (doc/failures/lte-efficiency.md), and its locked row carries the out_of_reach records.
 
 | Row | Limit | Figure |
 |---|---|---|
-| Hysteresis band within 25% of 11.2 mA, 20 mismatch samples at slow_cold | 19 of 20 | 20 of 20 (10.56 to 11.61 mA) |
-| Quiescent supply current, typ, no load, 0.625 V input | at most 16 mA | 6.51 mA |
+| Hysteresis band within 25% of 11.2 mA, 20 mismatch samples at slow_cold | 19 of 20 | 20 of 20 (9.90 to 10.86 mA) |
+| Quiescent supply current, typ, no load, 0.625 V input | at most 16 mA | 6.59 mA |
 | Switching on a 250 kHz envelope, typ | 0.5 to 2 MHz | 1.0 MHz |
+| Upper trip point at out 0.25 and 2.25 V against 1.25 V, slow_cold | within 3% | +1.23 and -1.11% |
+| Lower trip point at out 0.25 and 2.25 V against 1.25 V, slow_cold | within 3% | -1.20 and +1.09% |
 | Forced pulse at 3.6 V, slow_hot | 40 to 60 ns | 58.5 ns |
 | Forced pulse at 3.0 V, fast_cold | 40 to 60 ns | 41.1 ns |
 | Output offset, mean and 3 sigma of 20 samples at typ | within 10 mV | -8.4 to 9.1 mV |
 | Class-AB idle current, 20 samples at typ | 3.61 to 4.51 mA | 3.80 to 4.45 mA |
 | Dead time, 20 samples at fast_cold | 3 to 6 ns | 3.26 to 3.36 ns |
 
-The last six rows are the project's own. The class-AB idle row passes on the draws its 20 samples get: with the merged core's shorted dummies left out, a netlist with the same nominal figures, two of the samples fell outside it (3.538 and 4.546 mA, doc/failures/class-ab-idle-spread.md). The power_down bench runs four cases at each corner: en falling at the peak inductor current on the test waveform with the 22 ohm load (case 1), en falling at the upper and lower band edges with no load (cases 2 and 3), and en rising with no load (case 4). Its rows are the project's own, from the enable and power-down plan:
+The last eight rows are the project's own. The class-AB idle row passes on the draws its 20 samples get: with the merged core's shorted dummies left out, a netlist with the same nominal figures, two of the samples fell outside it (3.538 and 4.546 mA, doc/failures/class-ab-idle-spread.md). The power_down bench runs four cases at each corner: en falling at the peak inductor current on the test waveform with the 22 ohm load (case 1), en falling at the upper and lower band edges with no load (cases 2 and 3), and en rising with no load (case 4). Its rows are the project's own, from the enable and power-down plan:
 
 | Row | Limit | Figure over the corners and cases |
 |---|---|---|
-| Lowest out | at least -0.3 V | -0.014 V |
-| Highest out, below vdd | at least -0.3 V | 0.755 V below vdd |
+| Lowest out | at least -0.3 V | -0.020 V |
+| Highest out, below vdd | at least -0.3 V | 0.756 V below vdd |
 | Supply current left 300 ns after active falls, cases 1 to 3 | at most 0.1 mA | 0.009 to 0.020 mA |
-| en falling to active falling, cases 1 to 3 | at most 6 us | 0.39 to 2.63 us |
-| Inductor current under 1 mA to active falling, cases 1 to 3 | 0 to 2000 ns | 255 to 933 ns |
+| en falling to active falling, cases 1 to 3 | at most 6 us | 0.36 to 2.59 us |
+| Inductor current under 1 mA to active falling, cases 1 to 3 | 0 to 2000 ns | 255 to 958 ns |
 | Gate drive of either power switch after the rectifier phase, cases 1 to 3 | at most 0.6 V | 1.1 mV or less |
 | Gate drive of either power switch from en rising to ready, case 4 | at most 0.6 V | 0.7 mV or less |
 
 Three faults are planted as patches under tests/faults/ and caught by signoff's faults check in the run above: the bias without its start-up device (caught by startup), the hold-timer resistor at half its length (t_hold 417 ns at typ, caught by hold_time_typ), and the NMOS-off sense taken ahead of its delay in the dead-time interlock (0.65 ns at fast_cold from gn off to gp on, caught by dead_time). The core's configuration carries the layout fault, the replica drains strapped to out, which LVS catches.
 
-Against the previous signed-off run (commit 89112bc) the tracking figures moved by at most 0.1 mV, 0.1 points of efficiency and 0.2 points of share, the change that the start near steady state makes (see CI time). The forced pulse grew by 0.14 to 0.28 ns and t_hold fell by 0.2 to 0.3 ns, because the driver's restart and forced-pulse logic lost 14 transistors (doc/failures/driver-restart-polarity.md). The hysteresis band reads 0.5 to 0.9% lower, because the bench now ramps at 1 mA/us through the trip points where the comparator's 27 to 48 ns delay added 1.2 to 1.7% at the old 2 mA/us. The quiescent current reads 0.02 mA higher, because it is now averaged over whole switching cycles where the old fixed window held 6.16 of them. The power-down residual at slow_hot and slow_cold rose by up to 1.0 uA, because cases 1 and 4 now end 1.2 us after active falls and the residual is averaged over a shorter piece of a ringing of about 25 uA at 4 MHz. The loop, start-up and power-down timing figures read as in that run.
+Against the previous signed-off run (commit e4dde4b) the sense chain is new: the replica drains are held at out by amplifiers, the I_h reference is drawn from the I_h unit, and the comparator's bias is 3.5% lower to centre the band. The band without mismatch fell from 10.61 to 12.94 mA over the corners (runs/hysteresis_corners.txt of e4dde4b) to 10.22 to 12.13 mA on the merged extraction, and the 20 samples at slow_cold from 10.56 to 11.61 mA to 9.90 to 10.86 mA, with their centres within -0.84 to 0.78 mA. The tracking figures moved by at most 0.02 mV of error, 0.31 points of efficiency (down) and 0.3 points of share (up), and f_sw is unchanged. The quiescent current rose by 0.08 mA, the drain amplifiers' and the copy's bias. The phase margins moved by up to 0.4 degrees, the longest time from the inductor emptying to active falling by 25 ns, and every driver figure reads as in that run.
 
-The drawn core changes little against its schematic. Schematic figures are from `signoff sim signoff/hilotrack.toml BENCH --corner ... --samples 0 --schematic` on commit 89112bc, whose core is that of the run above, and the extracted figures beside them from the clean-clone run of that commit. Both tracking runs there started from zero and ran 12 us with the driver as it was then:
+The drawn core changes little against its schematic. Schematic figures are from `signoff sim signoff/hilotrack.toml BENCH --corner ... --samples 0 --schematic` on commit 1d8954b, and the extracted figures beside them from the run above:
 
 | Figure | Schematic | Extracted |
 |---|---|---|
 | 1-dB bandwidth, slow_hot to fast_cold (MHz) | 12.7 to 32.0 | 13.0 to 33.4 |
-| Phase margin, lowest of both loads and every corner (deg) | 62.9 | 60.7 |
-| Phase margin with no load, lowest corner (deg) | 58.4 | 54.2 |
+| Phase margin, lowest of both loads and every corner (deg) | 62.8 | 60.6 |
+| Phase margin with no load, lowest corner (deg) | 58.3 | 54.0 |
 | Closed-loop peaking at 220 ohm, highest corner (dB) | 0.56 | 0.39 |
 | Tracking error at typ (mV) | 18.7 | 17.8 |
-| Efficiency at typ (%) | 54.2 | 54.1 |
+| Efficiency at typ (%) | 54.0 | 53.8 |
 | Ripple at typ (mV) | 6.1 | 5.6 |
 
-The crossings of process, supply, temperature and passives that the locked corners leave out are run by `make crossed-corners` on the extracted core (runs/crossed_corners.txt, 36 runs at seven crossings, on the circuits and benches of the run above). The loop holds at every crossing: 59.7 degrees at 220 ohm, 52.3 degrees with no load, 0.52 dB of peaking and 13.4 MHz of bandwidth at worst. Every other row holds at every crossing, two of them by a hair. The forced pulse is 40.06 ns against 40 ns at ss, 3.0 V, 85 C with bcs passives (39.79 ns before the driver lost its 14 transistors, doc/failures/driver-forced-pulse-supply.md). The hysteresis band is 13.948 mA against the 14.0 mA edge at ss, 3.0 V, -40 C with bcs passives, without mismatch (14.017 mA with the old bench's faster ramp, doc/failures/band-crossing-edge.md). The record also shows the hold_time rows missed at every crossing, because each of them holds t_hold inside the plateau of one locked corner and `signoff sim` judges all five at a crossing. t_hold spans 662 to 1002 ns over the crossings, and the model's plateau was not run there.
+The crossings of process, supply, temperature and passives that the locked corners leave out are run by `make crossed-corners` on the extracted core (runs/crossed_corners.txt, 36 runs at seven crossings, on the circuits of the run above). The loop holds at every crossing: 59.6 degrees at 220 ohm, 52.1 degrees with no load, 0.53 dB of peaking and 13.4 MHz of bandwidth at worst. Every other row holds at every crossing, one of them by a hair. The forced pulse is 40.06 ns against 40 ns at ss, 3.0 V, 85 C with bcs passives (39.79 ns before the driver lost 14 transistors, doc/failures/driver-forced-pulse-supply.md). The hysteresis band spans 9.49 to 13.06 mA over the crossings without mismatch, inside the 25% window (13.948 mA at ss, 3.0 V, -40 C with bcs passives before the reference was drawn from the I_h unit, doc/failures/band-crossing-edge.md). The record also shows the hold_time rows missed at every crossing, because each of them holds t_hold inside the plateau of one locked corner and `signoff sim` judges all five at a crossing. t_hold spans 662 to 1002 ns over the crossings, and the model's plateau was not run there.
+
+### Sense chain over the output range
+
+The trip points were read with the hysteresis bench at env 0.125, 0.625 and 1.125 V (out at 0.25, 1.25 and 2.25 V) at the five corners without mismatch (runs/hysteresis_corners.txt, `make hysteresis-corners` on commit 856695f) and at the seven crossings (runs/crossed_corners.txt). Each trip point stays within 1.62% of its value at 1.25 V at every corner and crossing, the largest at fast_hot. About 1.1% of that is the divider's 62 uA/V, which the output devices carry and the bench does not count as load current. The old diode-cascode drains moved the lower trip point by 10% (finding H3).
+
+The replica drains were swept from -50 to +100 mA of load current at the same three levels and every corner (runs/replica_drains.txt, `make replica-drains`). Both drains stay within 3.6 mV of out wherever the trip points lie (load current within 10 mA), dn follows out within 10 mV over the whole 50 mA sink range, and dp over the whole 100 mA source range from out = 1.25 V up. At out = 0.25 V dp follows only up to 36 to 48 mA, because the PMOS replica current and I_h flow through the 1 kohm sense resistor and its drop reaches out (K1 in doc/design_review.rst, listed in signoff/pending as replica_drain_range). A 22 ohm PA draws 11 mA at 0.25 V.
 
 ## Stability of the linear stage
 
@@ -129,25 +138,26 @@ The flow also needs ngspice 45, Magic and netgen (which signoff runs), the IHP S
 
 ## CI time
 
-`.ci/run` on a clean clone of commit e4dde4b took 11 minutes of wall time on 8 cores: under a minute for the core configuration, 544 s for the whole-circuit spec check and 106 s for its three faults. The spec check of commit 2d3ebc8, the circuits and benches before this work, took 767 s on the same machine right after (`signoff run signoff/hilotrack.toml --only spec` on a checkout of 4a8ef5b, which adds only the copied lock). A second clean-clone `.ci/run`, of commit 5b244ed, whose changes since e4dde4b are documents, plots and signoff/pending, took 11 minutes with the same verdicts (spec check 548 s, 3,946 s of analysis). The earlier runs recorded in this project (13,166 s of analysis and 34 minutes of CI for commit 89112bc, whose circuits and benches are those of 2d3ebc8) took about 2.3 times as long as the run of 2d3ebc8 here, so they are not compared with these. Analysis time of the runs of the spec check, as `make check` prints it:
+`.ci/run` on a clean clone of commit 1d8954b took 14 minutes 20 s of wall time on 8 cores: 72 s for the core configuration's spec check, 679 s for the whole-circuit spec check and 94 s for its three faults. The clean-clone run of commit e4dde4b, before the new sense chain, took 11 minutes 18 s on the same machine earlier in the day, with 544 s for the whole-circuit spec check. This machine's speed changed by up to half over the day, so only times taken side by side compare closely. Analysis time of the runs of the spec checks, as `make check` prints it:
 
-| Runs | Count | One run, e4dde4b (s) | Sum, e4dde4b (s) | Sum, 2d3ebc8 (s) |
+| Runs | Count | One run, 1d8954b (s) | Sum, 1d8954b (s) | Sum, e4dde4b (s) |
 |---|---|---|---|---|
-| model, block benches and one tracking run at each corner | 25 | 2 to 170 | 1016 | 1513 |
-| power_down, four cases at each corner | 20 | 34 to 75 | 968 | 858 |
-| tracking, five corners and the 250 kHz case | 6 | 108 to 148 | 786 | 1389 |
-| lte, block benches at each corner | 20 | 2 to 44 | 365 | 524 |
-| hold, seven cases | 7 | 28 to 45 | 249 | 246 |
-| hysteresis, 20 samples | 20 | 10 to 13 | 231 | 751 |
-| dead_time, 20 samples | 20 | 8 to 10 | 180 | 167 |
-| quiescent | 1 | 46 | 46 | 213 |
-| linear_dc, 20 samples | 20 | 2 to 3 | 43 | 39 |
-| closed_loop, loop_gain and startup | 25 | 1 to 3 | 32 | 41 |
-| total | | | 3,915 | 5,741 |
+| model, block benches and one tracking run at each corner | 25 | 3 to 196 | 1273 | 1016 |
+| power_down, four cases at each corner | 20 | 40 to 89 | 1057 | 968 |
+| tracking, five corners and the 250 kHz case | 6 | 125 to 187 | 939 | 786 |
+| lte, block benches at each corner | 20 | 3 to 41 | 446 | 365 |
+| hysteresis, 20 samples and the two trip-point runs | 22 | 12 to 18 | 300 | 231 |
+| hold, seven cases | 7 | 25 to 42 | 236 | 249 |
+| dead_time, 20 samples | 20 | 7 to 8 | 152 | 180 |
+| quiescent | 1 | 65 | 65 | 46 |
+| linear_dc, 20 samples | 20 | 3 to 4 | 66 | 43 |
+| closed_loop, loop_gain and startup | 25 | 1 to 4 | 51 | 32 |
+| total, whole circuit | | | 4,584 | 3,915 |
+| core configuration, closed_loop and hysteresis on Magic's own extraction | 15 | 2 to 61 | 305 | about 30, closed_loop alone |
 
-The analysis fell by 32% and the tracking runs by 43%. One tracking run at typ took 118 s in the run above, with eight runs sharing the cores, and 94 to 153 s with one to three other runs beside it at other times of the day, against the 300 s of finding F8, and the longest run of the check took 170 s against its 30-minute time-out (in a model bench, whose five runs in a row took at most 247 s against 45 minutes). Runs sharing the cores slow each other down: the power_down cases 2 and 3, whose deck changed only with the driver, took 10 to 47% longer in the run of e4dde4b than in that of 2d3ebc8, so a sum within about 15% of another's is not a measured difference. On 2 cores the same analysis comes to about 33 minutes a core, and to about 75 minutes if runs take 2.3 times as long as here. The second range adds two 1 MHz tracking runs at slow_hot and fast_hot and the model bench at typ in the wide range to this check, about 450 s of analysis at the figures above, and three more corners of the 1 MHz run in a make target.
+The new sense chain costs in three ways. Every whole-circuit run evaluates more devices: the merged netlist holds 384 MOS devices against 321, because replica_sense went from 27 to 89 (57 of its own and 32 strip-end dummies with gate, drain and source on one net). Side by side, 1 us of the tracking deck at typ took 33.5 s against 26.3 s for the circuits of e4dde4b, with the same 12,941 against 12,935 Newton iterations, 24% more matrix load time and 55% more factor time. The model and lte benches run the hysteresis deck at three output levels for the model's trip points, one run of three passes against one pass before. The core configuration runs the hysteresis deck at the five corners on Magic's netlists, with its slow windows narrowed to 4.0 to 7.5 mA, which shortened each of those runs by about a third (48 to 61 s in the run above, 74 to 89 s with the full windows in an earlier run of the five corners). On 2 cores the analysis comes to about 41 minutes a core. The second range adds two 1 MHz tracking runs at slow_hot and fast_hot and the model bench at typ in the wide range to this check, about 550 s of analysis at the figures above, and three more corners of the 1 MHz run in a make target.
 
-The levers were measured one at a time on this machine, alone or side by side. Its speed changed by up to half over the day, so only times taken side by side compare closely:
+The levers of the work that shortened CI were measured one at a time on this machine, on the circuits of commit e4dde4b, alone or side by side:
 
 | Lever | Measured | Figures | Kept |
 |---|---|---|---|
@@ -164,7 +174,7 @@ The levers were measured one at a time on this machine, alone or side by side. I
 | Merged core without the 31 dummies whose terminals share one net (194 to 163 MOS) | the same time points, 6% of the device evaluations | nominal figures identical, but other mismatch draws fail class_ab_idle (J3) | no |
 | Earlier: a 10 ns step ceiling, reltol = 1e-3, KLU | stops with timestep too small, KLU 6% (G2) | | no |
 
-The figures of the old tracking deck, 12 us from zero with its windows at 8 to 12 us, against the new one on the circuits of commit e4dde4b. The old deck was run with `signoff sim signoff/hilotrack.toml tracking --corner ... --samples 0` from a checkout of e4dde4b with benches/tracking.sp and benches/tracking_figures.py of 2d3ebc8, and the new figures are those of the run above:
+The figures of the old tracking deck, 12 us from zero with its windows at 8 to 12 us, against the new one on the circuits of commit e4dde4b. The old deck was run with `signoff sim signoff/hilotrack.toml tracking --corner ... --samples 0` from a checkout of e4dde4b with benches/tracking.sp and benches/tracking_figures.py of 2d3ebc8, and the new figures are those of the clean-clone run of e4dde4b:
 
 | Run | Error (mV), 12 us / 8 us | Efficiency (%) | f_sw (MHz) | Buck share (%) | Ripple (mV) |
 |---|---|---|---|---|---|
@@ -186,7 +196,7 @@ The model and lte benches run their block benches for themselves, because benche
 | signoff/hilotrack.toml | models | every locked row of the whole circuit at the five corners, the project's own rows and the bias fault. ota, output_stage, replica_sense and comparator are simulated from build/merged |
 | signoff/hilotrack_core.toml | analog | DRC and LVS of the four drawn cells, the 1-dB bandwidth, the peaking at 220 ohm and the hysteresis band on Magic's own extraction at the five corners, and the layout fault |
 
-Magic extracts one transistor per finger (895 in the four cells, against 94 in the schematics). layout/merge.py writes identical fingers back as one device with m copies, which keeps every capacitor and leaves 194 transistors. The 31 dummies whose four terminals share one net stay in, although they carry no current and no charge, because each takes a mismatch draw and leaving them out changes which draws the other devices get (doc/failures/class-ab-idle-spread.md). signoff accepts these netlists through its `extracted` key. The bandwidth row of the core configuration is judged on Magic's own netlists.
+Magic extracts one transistor per finger (1,051 in the four cells, against 141 in the schematics). layout/merge.py writes identical fingers back as one device with m copies, which keeps every capacitor and leaves 257 transistors, 116 of them strip-end dummies with gate, drain and source on one net. The 35 dummies whose four terminals share one net stay in, although they carry no current and no charge, because each takes a mismatch draw and leaving them out changes which draws the other devices get (doc/failures/class-ab-idle-spread.md). signoff accepts these netlists through its `extracted` key. The rows of the core configuration are judged on Magic's own netlists.
 
 ## Blocks
 

@@ -43,7 +43,7 @@ When en rises, the bias starts and the driver keeps both power switches off unti
 
 ## Performance
 
-The extracted figures come from one `make check` run on a clean clone of commit e4dde4b, 2026-12-21. ota, output_stage, replica_sense and comparator are simulated there from their extraction with the fingers of each array merged, and switch_driver and bias from their schematics. Min and max are taken over the five corners below and, where a row has them, over its cases and mismatch samples.
+The extracted figures come from one `make check` run on a clean clone of commit 1d8954b, 2026-12-21. ota, output_stage, replica_sense and comparator are simulated there from their extraction with the fingers of each array merged, and switch_driver and bias from their schematics. The band at the five corners is taken on Magic's own extraction. Min and max are taken over the five corners below and, where a row has them, over its cases and mismatch samples.
 
 | Corner | MOS | vdd | Temperature | Resistors and capacitors |
 |---|---|---|---|---|
@@ -53,41 +53,45 @@ The extracted figures come from one `make check` run on a clean clone of commit 
 | fast_cold | ff | 3.6 V | -40 C | bcs |
 | fast_hot | ff | 3.6 V | 85 C | bcs |
 
-The schematic figures come from `signoff sim signoff/hilotrack.toml BENCH --corner ... --samples 0 --schematic` on commit 89112bc, with no mismatch. The core has not changed since. The tracking bench was run that way at typ alone, from zero over 12 us and with the driver as it was then. Figures marked model come from the Python model with its parameters from the block benches at each corner.
+The schematic figures come from `signoff sim signoff/hilotrack.toml BENCH --corner ... --samples 0 --schematic` on commit 1d8954b, with no mismatch. Figures marked model come from the Python model with its parameters from the block benches at each corner.
 
 | Parameter | Limit | Min | Typ | Max | Schematic, min to max |
 |---|---|---|---|---|---|
 | Tracking error, peak after two cycles (mV) | at most 50 | 11.9 | 17.8 | 24.7 | typ 18.7 |
-| Efficiency, test waveform (%) | at least 45 | 49.6 | 54.1 | 59.0 | typ 54.2 |
+| Efficiency, test waveform (%) | at least 45 | 49.3 | 53.8 | 58.8 | typ 54.0 |
 | Average f_sw, test waveform (MHz) | 0.5 to 2 | 1.0 | 1.0 | 1.5 | typ 1.0 |
-| Buck share of the load current (%) | at least 50 | 61.0 | 69.4 | 79.3 | typ 69.3 |
+| Buck share of the load current (%) | at least 50 | 61.3 | 69.7 | 79.5 | typ 69.6 |
 | Output ripple at f_sw, peak (mV, stretch) | at most 10 | 3.2 | 5.6 | 8.9 | typ 6.1 |
 | f_sw on a 250 kHz envelope, typ (MHz) | 0.5 to 2 | | 1.0 | | |
 | 1-dB bandwidth into 22 ohm (MHz) | at least 10 | 13.0 | 20.3 | 33.4 | 12.7 to 32.0, typ 19.7 |
-| Phase margin at 22 and 220 ohm (deg) | at least 50 | 60.7 | 68.4 | 83.2 | 62.9 to 83.2 |
-| Phase margin with 20 pF and no load (deg) | at least 45 | 54.2 | 60.4 | 62.3 | 58.4 to 74.4 |
+| Phase margin at 22 and 220 ohm (deg) | at least 50 | 60.6 | 68.3 | 83.2 | 62.8 to 83.2 |
+| Phase margin with 20 pF and no load (deg) | at least 45 | 54.0 | 60.2 | 62.0 | 58.3 to 74.3 |
 | Closed-loop peaking into 220 ohm (dB) | at most 2 | 0 | 0.01 | 0.39 | 0 to 0.56 |
-| Quiescent current, typ, no load, 0.625 V in (mA) | at most 16 | | 6.51 | | |
-| Bias start-up after enable or a supply ramp (us) | at most 5 | 0 | 0.11 | 0.13 | same, bias is schematic in both |
-| Hysteresis band within 25% of 11.2 mA, 20 samples at slow_cold | 19 of 20 | 10.56 mA | 20 of 20 | 11.61 mA | |
+| Quiescent current, typ, no load, 0.625 V in (mA) | at most 16 | | 6.59 | | |
+| Bias start-up after enable or a supply ramp (us) | at most 5 | 0 | 0.11 | 0.14 | |
+| Hysteresis band within 25% of 11.2 mA, 20 samples at slow_cold | 19 of 20 | 9.90 mA | 20 of 20 | 10.86 mA | |
+| Hysteresis band without mismatch (mA) | 10.08 to 12.32 | 10.22 | 11.09 | 12.13 | |
+| Trip point at out 0.25 and 2.25 V against 1.25 V, slow_cold (%) | within 3 | -1.20 | | +1.23 | |
 | Output offset, mean and 3 sigma of 20 samples at typ (mV) | within 10 | -8.4 | | 9.1 | |
 | Class-AB idle current, 20 samples at typ (mA) | 3.61 to 4.51 | 3.80 | | 4.45 | |
 | Dead time, each transition (ns) | 3 to 6 | 3.26 | 4.12 | 5.61 | same, the driver is schematic in both |
 | Forced pulse (ns) | 40 to 60 | 41.1 | 49.3 | 58.5 | same |
 | Driver delay, cmp to lx (ns) | at most 25 | 4.6 | 5.9 | 7.5 | same |
 | t_hold (ns) | inside the model's plateau by 10% | 661 | 822 | 1006 | same |
-| Lowest out in power-down and power-up (V) | at least -0.3 | -0.014 | | | |
-| Highest out in power-down and power-up, below vdd (V) | at least -0.3 | 0.755 | | | |
+| Lowest out in power-down and power-up (V) | at least -0.3 | -0.020 | | | |
+| Highest out in power-down and power-up, below vdd (V) | at least -0.3 | 0.756 | | | |
 | Supply current left after power-down (mA) | at most 0.1 | 0.009 | | 0.020 | |
-| en falling to active falling (us) | at most 6 | 0.39 | | 2.63 | |
-| Inductor empty to active falling (ns) | 0 to 2000 | 255 | | 933 | |
+| en falling to active falling (us) | at most 6 | 0.36 | | 2.59 | |
+| Inductor empty to active falling (ns) | 0 to 2000 | 255 | | 958 | |
 | Gate drive of a power switch after the rectifier phase or before ready (V) | at most 0.6 | | | 0.0011 | |
 | Model against transistors, average f_sw (%) | at most 15 | 0 | 0 | 0 | |
-| LTE efficiency, model (%, stretch) | at least 50 | 43.4 | 46.4 | 49.3 | |
+| LTE efficiency, model (%, stretch) | at least 50 | 43.3 | 46.3 | 49.2 | |
 | Output noise, 1 kHz to 20 MHz, model estimate from .noise (uV rms) | | 78.9 | 95.6 | 111 | |
 | Output noise density at 1 MHz, estimate from .noise (nV/sqrt(Hz)) | | 16.5 | 20.0 | 23.3 | |
 
-The phase margins are from two-injection loop gain at the fb break, and the margin with no load is a row of the project's own. The ripple row is a stretch row and is met at every corner as the bench measures it. Its fit of the envelope harmonics also removes the switching ripple's fundamental, because f_sw locks to a harmonic of the envelope, so the figure can read low (at typ 5.6 mV against 6.6 mV with the envelope's fundamental alone fitted). The LTE row is a stretch row and is missed at every corner (doc/failures/lte-efficiency.md). At the crossings that the locked corners leave out (runs/crossed_corners.txt) every row holds, the forced pulse by 0.06 ns at ss, 3.0 V, 85 C with bcs passives and the hysteresis band by 0.05 mA at ss, 3.0 V, -40 C with bcs passives. Every row holds at every corner.
+The phase margins are from two-injection loop gain at the fb break, and the margin with no load is a row of the project's own, as are the band without mismatch and the trip-point rows. The ripple row is a stretch row and is met at every corner as the bench measures it. Its fit of the envelope harmonics also removes the switching ripple's fundamental, because f_sw locks to a harmonic of the envelope, so the figure can read low (at typ 5.6 mV against 6.6 mV with the envelope's fundamental alone fitted, on commit e4dde4b). The LTE row is a stretch row and is missed at every corner (doc/failures/lte-efficiency.md). At the crossings that the locked corners leave out (runs/crossed_corners.txt) every row holds, the forced pulse by 0.06 ns at ss, 3.0 V, 85 C with bcs passives. Every row holds at every corner.
+
+The trip points move with out by at most 1.62% over the corners and crossings, about 1.1% of it the divider's current, and the model takes them at the output level from a hysteresis run at three levels. The replica drains follow out within 10 mV over the peak output currents (100 mA source, 50 mA sink) at every level but one: at out = 0.25 V the PMOS side follows up to 36 to 48 mA of source current, where the sense resistor's drop reaches out (runs/replica_drains.txt).
 
 The noise is that of the linear stage with its bias, replica and comparator, from .noise with 0.625 V in and no load current. The simulator's devices are silent in a transient, so the switching adds nothing to this estimate, and the buck's ripple at f_sw is given by the ripple row instead.
 
@@ -97,27 +101,27 @@ The model and the whole circuit on the test waveform at each corner, from the mo
 
 | Corner | f_sw (MHz) model / transistors | Error (mV) | Efficiency (%) | Ripple (mV) | Buck share (%) |
 |---|---|---|---|---|---|
-| typ | 1.0 / 1.0 | 16.2 / 17.8 | 55.9 / 54.1 | 5.4 / 5.6 | 70.2 / 69.4 |
-| slow_cold | 1.0 / 1.0 | 15.3 / 16.9 | 60.3 / 58.6 | 4.8 / 5.3 | 62.3 / 61.3 |
-| slow_hot | 1.0 / 1.0 | 23.2 / 24.7 | 60.3 / 59.0 | 8.4 / 8.9 | 62.0 / 61.0 |
-| fast_cold | 1.5 / 1.5 | 10.4 / 11.9 | 51.6 / 49.6 | 3.1 / 3.2 | 80.4 / 79.3 |
-| fast_hot | 1.5 / 1.5 | 16.3 / 17.9 | 51.9 / 49.9 | 5.4 / 5.7 | 80.1 / 78.9 |
+| typ | 1.0 / 1.0 | 16.1 / 17.8 | 55.8 / 53.8 | 5.4 / 5.6 | 70.1 / 69.7 |
+| slow_cold | 1.0 / 1.0 | 15.3 / 16.9 | 60.2 / 58.4 | 4.8 / 5.3 | 62.3 / 61.6 |
+| slow_hot | 1.0 / 1.0 | 23.2 / 24.7 | 60.3 / 58.8 | 8.4 / 8.9 | 61.9 / 61.3 |
+| fast_cold | 1.5 / 1.5 | 10.4 / 11.9 | 51.5 / 49.3 | 3.1 / 3.2 | 80.4 / 79.5 |
+| fast_hot | 1.5 / 1.5 | 16.3 / 17.9 | 51.8 / 49.8 | 5.4 / 5.7 | 79.8 / 79.1 |
 
-The loss split of the model at typ on the test waveform is 28.2 mW in the inductor's resistance, 38.1 mW in the linear stage, 5.9 mW of quiescent power, 1.1 mW of switch conduction and 0.7 mW of gate and lx charge, against about 94 mW into the PA. The model holds t_hold at least 11% from an f_sw step at every corner (runs/thold_sweep.txt), so a spread of t_hold up to that size leaves f_sw where it is.
+The model's trip points at out 0.25, 1.25 and 2.25 V at typ are 5.78, 5.71 and 5.64 mA up and -5.31, -5.38 and -5.45 mA down. The loss split of the model at typ on the test waveform is 28.2 mW in the inductor's resistance, 38.0 mW in the linear stage, 6.2 mW of quiescent power, 1.1 mW of switch conduction and 0.7 mW of gate and lx charge, against about 94 mW into the PA. The model holds t_hold at least 11% from an f_sw step at every corner (runs/thold_sweep.txt), so a spread of t_hold up to that size leaves f_sw where it is.
 
 ## LTE envelope
 
-The envelope is a 16QAM OFDM signal of a 5 MHz channel with a fixed seed, clipped to 7 dB PAR and mapped onto 0.125 to 1.125 V (tests/cases/lte_envelope.py). The model runs 1 ms of it after 20 us to settle at each corner. f_sw is 1.81 to 1.89 MHz on this envelope, against 1.0 to 1.5 MHz on the test waveform. The buck carries 86 to 94% of the load current, and the inductor's resistance takes the largest part of the loss.
+The envelope is a 16QAM OFDM signal of a 5 MHz channel with a fixed seed, clipped to 7 dB PAR and mapped onto 0.125 to 1.125 V (tests/cases/lte_envelope.py). The model runs 1 ms of it after 20 us to settle at each corner. f_sw is 1.84 to 1.90 MHz on this envelope, against 1.0 to 1.5 MHz on the test waveform. The buck carries 86 to 94% of the load current, and the inductor's resistance takes the largest part of the loss.
 
 | Corner | Efficiency (%) | f_sw (MHz) | Buck share (%) |
 |---|---|---|---|
-| typ | 46.4 | 1.83 | 90.6 |
-| slow_cold | 49.1 | 1.81 | 86.5 |
-| slow_hot | 49.3 | 1.83 | 86.2 |
-| fast_cold | 43.4 | 1.88 | 94.5 |
-| fast_hot | 43.8 | 1.89 | 94.3 |
+| typ | 46.3 | 1.85 | 90.4 |
+| slow_cold | 49.0 | 1.84 | 86.3 |
+| slow_hot | 49.2 | 1.84 | 86.0 |
+| fast_cold | 43.3 | 1.90 | 94.4 |
+| fast_hot | 43.7 | 1.89 | 93.9 |
 
-On 20 us of the same envelope at typ the model and the whole circuit (extracted core) agree within 1.3 points of efficiency and 6% of f_sw (runs/lte_piece.txt, `make lte-piece` on commit 89112bc): efficiency 45.3% against 44.1%, f_sw 1.85 against 1.75 MHz, buck share 90.7 against 90.2%, and peak error 62.4 against 69.4 mV. The peak error rose from 62.1 mV with the lower bandwidth of the re-compensated linear stage (finding H7). The peak error on this envelope is set by its fastest steps and is not a row of the specification.
+On 20 us of the same envelope at typ the model and the whole circuit (extracted core) agree within 1.7 points of efficiency and 6% of f_sw (runs/lte_piece.txt, `make lte-piece` on the circuits of commit 1d8954b): efficiency 45.5% against 43.8%, f_sw 1.85 against 1.75 MHz, buck share 91.0 against 90.9%, and peak error 62.9 against 69.3 mV. The same piece gave 45.3% against 44.1% before the new sense chain (commit 89112bc). The peak error on this envelope is set by its fastest steps and by the linear stage's bandwidth (finding H7), and is not a row of the specification.
 
 ## Plots
 

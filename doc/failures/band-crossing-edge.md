@@ -10,6 +10,6 @@ The band rises with fast MOS and with bcs passives, because I_h is copied from a
 
 ## Fix
 
-None yet. The I_h reference drawn from the I_h unit and the band spread over the corners are the next work on the sense chain.
+The hysteresis bench now ramps at 1 mA/us through the trip points, against 2 mA/us before, and the comparator's delay then widened the band by 1.2 to 1.7% at the old slope. The crossing read 13.948 mA after that, 0.05 mA inside the edge.
 
-The hysteresis bench now ramps at 1 mA/us through the trip points, against 2 mA/us before, and the comparator's delay of 27 to 48 ns widened the band by 1.2 to 1.7% at the old slope. The crossing now reads 13.948 mA (runs/crossed_corners.txt), 0.05 mA inside the edge, so it has left signoff/pending, but the rise that this note describes is unchanged.
+The I_h reference is now drawn from the I_h unit, and the comparator's share of the bias mirror centres the band between slow_hot and fast_cold (doc/failures/band-reference-unit.md). The crossing now reads 13.06 mA, and the band spans 9.49 to 13.06 mA over the seven crossings (runs/crossed_corners.txt).

@@ -10,4 +10,4 @@ The amplifier's own mirror poles sit near 160 to 230 MHz, and the crossover of u
 
 ## Fix
 
-1 pF with a 10 kohm resistor in series, which moves the zero into the left half plane for any pass gm above 0.1 mS. The same loop-gain run gives 69 degrees or more at every corner and operating point, with crossovers from 9 to 26 MHz on the NMOS side.
+1 pF with a 10 kohm resistor in series, which moves the zero into the left half plane for any pass gm above 0.1 mS. On the final circuit the same loop-gain run gives 70 degrees or more at every corner, level and load current, with crossovers from 3 to 165 MHz, and the copy loop from R1 to R2, broken at the gate of its common-gate device, 63 degrees or more.

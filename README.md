@@ -138,7 +138,7 @@ The flow also needs ngspice 45, Magic and netgen (which signoff runs), the IHP S
 
 ## CI time
 
-`.ci/run` on a clean clone of commit 1d8954b took 14 minutes 20 s of wall time on 8 cores: 72 s for the core configuration's spec check, 679 s for the whole-circuit spec check and 94 s for its three faults. The clean-clone run of commit e4dde4b, before the new sense chain, took 11 minutes 18 s on the same machine earlier in the day, with 544 s for the whole-circuit spec check. This machine's speed changed by up to half over the day, so only times taken side by side compare closely. Analysis time of the runs of the spec checks, as `make check` prints it:
+`.ci/run` on a clean clone of commit 1d8954b took 14 minutes 20 s of wall time on 8 cores: 72 s for the core configuration's spec check, 679 s for the whole-circuit spec check and 94 s for its three faults. The clean-clone run of commit e4dde4b, before the new sense chain, took 11 minutes 18 s on the same machine earlier in the day, with 544 s for the whole-circuit spec check. A second clean-clone `.ci/run`, of commit 4825a5a, whose changes since 1d8954b are documents, plots, records and a comment in circuits/replica_sense.spice, took 16 minutes 7 s with the same verdicts (whole-circuit spec check 764 s, 5,129 s of whole-circuit and 395 s of core analysis). This machine's speed changed by up to half over the day, so only times taken side by side compare closely. Analysis time of the runs of the spec checks of 1d8954b, as `make check` prints it:
 
 | Runs | Count | One run, 1d8954b (s) | Sum, 1d8954b (s) | Sum, e4dde4b (s) |
 |---|---|---|---|---|

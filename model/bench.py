@@ -124,7 +124,7 @@ def impedance_table(text):
 
 
 def trip_table(figures, low=TRIP_LEVELS[0], high=TRIP_LEVELS[1]):
-    """Trip points at out = 2 low, 1.25 V and 2 high from one hysteresis run at env_dc = low
+    """Trip points at out = 2 low, 1.25 V and 2 high, in that order, from one hysteresis run at env_dc = low
     with env_also = high, which gives the trip points at both levels and the shift of those
     at low from those at 0.625 V."""
     if not 0 < low < 0.625 < high:
@@ -147,14 +147,13 @@ def parameters(settings):
     trips = values(text, ("band_up_ma", "band_down_ma", "also_up_ma", "also_down_ma", "trip_up_shift_pct",
                           "trip_down_shift_pct"), "hysteresis")
     trip_out, trip_up, trip_down = trip_table(trips)
-    band = {"band_up_ma": trip_up[trip_out.index(1.25)], "band_down_ma": trip_down[trip_out.index(1.25)]}
     linear = values(simulate("linear_dc", "benches/linear_dc.sp", settings), ("idle_ma",), "linear_dc")
     text = simulate("linear_response", "benches/linear_response.sp", settings)
     response = values(text, ("static_ma", "gain", "lag_ns", "noise_uv", "noise_nv_1meg"), "linear_response")
     current, static, inductance = impedance_table(text)
     # The bias block is counted in both static_ma and the driver's idd_ma, about 0.2 mA.
     return model.Parameters(
-        vdd=settings["vdd"], band_up_ma=band["band_up_ma"], band_down_ma=band["band_down_ma"],
+        vdd=settings["vdd"], band_up_ma=trip_up[1], band_down_ma=trip_down[1],
         thold_ns=hold["thold_ns"], pulse_ns=hold["pulse_ns"], delay_ns=hold["delay_ns"],
         ron_p_ohm=hold["ron_p_ohm"], ron_n_ohm=hold["ron_n_ohm"], qcycle_pc=hold["qcycle_pc"],
         quiescent_ma=response["static_ma"] + hold["idd_ma"], idle_ma=linear["idle_ma"],

@@ -49,10 +49,17 @@ Rt2 vdd trim2 1k
 Rt1 trim1 0 1k
 Rt0 trim0 0 1k
 
+* RANGE
+* wide low selects the 5 MHz range, high the 10 MHz range: a CMOS level from a source
+* through 1 kohm, as a pin driven by logic.
+.param wide=0
+Vwide wides 0 {wide*vdd}
+Rwide wides wide 1k
+
 * DEVICE UNDER TEST
 .include circuits/bias.spice
 .include circuits/linear_stage.spice
-XLIN env out fb gp gn dp dn active ib_ota ib_out vdd 0 linear_stage
+XLIN env out fb gp gn dp dn active wide ib_ota ib_out vdd 0 linear_stage
 XREP dp dn out sense sref active ib_rep vdd 0 replica_sense
 XCMP sense sref trim2 trim1 trim0 cmp active ib_cmp vdd 0 comparator
 XBIAS active ready ib_ota ib_out ib_rep ib_cmp ib_drv vdd 0 bias

@@ -11,11 +11,18 @@ XLOAD3 ib_drv ib_drv vdd vdd sg13_hv_pmos w=8u l=2u ng=1
 Venv envs 0 0.625
 Rsrc envs env 50
 
+* RANGE
+* wide low selects the 5 MHz range, high the 10 MHz range: a CMOS level from a source
+* through 1 kohm, as a pin driven by logic.
+.param wide=0
+Vwide wides 0 {wide*vdd}
+Rwide wides wide 1k
+
 * LINEAR STAGE
 * The output stage has a supply of its own, so that its idle current can be read at its
 * pin in the extracted netlist too. ib_out passes a 0 V source for its reference current.
 XOTA env fb gp gn active ib_ota vdd 0 ota
-XOUT gp gn out fb dp dn active ib_out_pin vdd_out 0 output_stage
+XOUT gp gn out fb dp dn active wide ib_out_pin vdd_out 0 output_stage
 Vsup_out vdd vdd_out 0
 Vref_out ib_out_pin ib_out 0
 XREP dp dn out sense sref active ib_rep vdd 0 replica_sense

@@ -12,8 +12,15 @@ XLOAD3 ib_drv ib_drv vdd vdd sg13_hv_pmos w=8u l=2u ng=1
 Venv envs 0 dc 0.625 ac 0
 Rsrc envs env 50
 
+* RANGE
+* wide low selects the 5 MHz range, high the 10 MHz range: a CMOS level from a source
+* through 1 kohm, as a pin driven by logic.
+.param wide=0
+Vwide wides 0 {wide*vdd}
+Rwide wides wide 1k
+
 .include circuits/linear_stage.spice
-XLIN env out fb gp gn dp dn active ib_ota ib_out vdd 0 linear_stage
+XLIN env out fb gp gn dp dn active wide ib_ota ib_out vdd 0 linear_stage
 XREP dp dn out sense sref active ib_rep vdd 0 replica_sense
 XCMP sense sref trim2 trim1 trim0 cmp active ib_cmp vdd 0 comparator
 Ccmp cmp 0 50f

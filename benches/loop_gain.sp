@@ -12,12 +12,19 @@ XLOAD3 ib_drv ib_drv vdd vdd sg13_hv_pmos w=8u l=2u ng=1
 Venv envs 0 0.625
 Rsrc envs env 50
 
+* RANGE
+* wide low selects the 5 MHz range, high the 10 MHz range: a CMOS level from a source
+* through 1 kohm, as a pin driven by logic.
+.param wide=0
+Vwide wides 0 {wide*vdd}
+Rwide wides wide 1k
+
 * LINEAR STAGE, LOOP BROKEN AT THE OTA INPUT
 * Near crossover the divider with its feed-forward capacitor and the input pair's gate are
 * both kilohms, so one injection alone reads the margin high. Vinj and Iinj take turns
 * (Middlebrook), and T = (Tv Ti - 1)/(Tv + Ti + 2).
 XOTA env inn gp gn active ib_ota vdd 0 ota
-XOUT gp gn out fb dp dn active ib_out vdd 0 output_stage
+XOUT gp gn out fb dp dn active wide ib_out vdd 0 output_stage
 XREP dp dn out sense sref active ib_rep vdd 0 replica_sense
 Vinj inn fb dc 0 ac 1
 Iinj 0 inn dc 0 ac 0

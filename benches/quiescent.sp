@@ -35,8 +35,15 @@ Venv envs 0 0.625
 Rsrc envs env 50
 XPAD2 env 0 cparasitic c=200f
 
+* RANGE
+* wide low selects the 5 MHz range, high the 10 MHz range: a CMOS level from a source
+* through 1 kohm, as a pin driven by logic.
+.param wide=0
+Vwide wides 0 {wide*vdd}
+Rwide wides wide 1k
+
 .include circuits/hilotrack.spice
-XDUT env out lx en trim2 trim1 trim0 vdd 0 hilotrack
+XDUT env out lx en wide trim2 trim1 trim0 vdd 0 hilotrack
 
 * INDUCTOR, NO LOAD BUT THE PA PIN
 Lbuck lx lmid 56u ic=0

@@ -19,10 +19,17 @@ Ven active 0 {vdd}
 Venv envs 0 {env_dc}
 Rsrc envs env 50
 
+* RANGE
+* wide low selects the 5 MHz range, high the 10 MHz range: a CMOS level from a source
+* through 1 kohm, as a pin driven by logic.
+.param wide=0
+Vwide wides 0 {wide*vdd}
+Rwide wides wide 1k
+
 * DEVICE UNDER TEST
 .include circuits/bias.spice
 .include circuits/linear_stage.spice
-XLIN env out fb gp gn dp dn active ib_ota ib_out vdd 0 linear_stage
+XLIN env out fb gp gn dp dn active wide ib_ota ib_out vdd 0 linear_stage
 XREP dp dn out sense sref active ib_rep vdd 0 replica_sense
 XBIAS active ready ib_ota ib_out ib_rep ib_cmp ib_drv vdd 0 bias
 XCMPLOAD ib_cmp ib_cmp vdd vdd sg13_hv_pmos w=10u l=2u ng=2

@@ -28,8 +28,15 @@ Venv envs 0 sin(0.625 0.5 {fenv})
 Rsrc envs env 50
 XPAD2 env 0 cparasitic c=200f
 
+* RANGE
+* wide low selects the 5 MHz range, high the 10 MHz range: a CMOS level from a source
+* through 1 kohm, as a pin driven by logic.
+.param wide=0
+Vwide wides 0 {wide*vdd}
+Rwide wides wide 1k
+
 .include circuits/hilotrack.spice
-XDUT env out lx en trim2 trim1 trim0 vdd 0 hilotrack
+XDUT env out lx en wide trim2 trim1 trim0 vdd 0 hilotrack
 
 * INDUCTOR OFF CHIP, Q OF 20 AT 1 MHZ
 Lbuck lx lmid 56u ic={il_start}

@@ -1,7 +1,7 @@
 .include linear_stage.spice
 
-.subckt hilotrack env out lx en trim2 trim1 trim0 vdd vss
-XLIN env out fb gp gn dp dn active ib_ota ib_out vdd vss linear_stage
+.subckt hilotrack env out lx en wide trim2 trim1 trim0 vdd vss
+XLIN env out fb gp gn dp dn active wide ib_ota ib_out vdd vss linear_stage
 XREP dp dn out sense sref active ib_rep vdd vss replica_sense
 XCMP sense sref trim2 trim1 trim0 cmp active ib_cmp vdd vss comparator
 XDRV cmp en ready lx active ib_drv vdd vss switch_driver

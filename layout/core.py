@@ -318,9 +318,9 @@ XMPS2  p nref  ibias  vdd  vdd  20   1.8  4
 XMNS2  n vbp   nref   vss  vss  8    1.8  1
 XMSC   p pmid  pmid   vdd  vdd  6.6  0.45 1
 XMSD   p vbp   vbp    pmid vdd  20   0.45 2
-XCCP   c out   -      cp   -    24   24   1
+XCCP   c out   -      cp   -    20.5 20.5 1
 XRZP   r cp    vss    gp   vss  1    8    1
-XCCN   c out   -      cn   -    24   24   1
+XCCN   c out   -      cn   -    20.5 20.5 1
 XRZN   r cn    vss    gn   vss  1    8    1
 XRF1   r out   vss    fb   vss  3    90   1
 XRF2   r fb    vss    vss  vss  3    90   1
@@ -331,6 +331,24 @@ XMOFFP p gp    en     vdd  vdd  10   0.45 1
 XMOFFN n gn    enb    vss  vss  5    0.45 1
 XMOFFVN n vbn  enb    vss  vss  1    0.45 1
 XMOFFVP p vbp  en     vdd  vdd  2    0.45 1
+XCSP   c csp   -      cp   -    12.5 12.5 1
+XCSN   c csn   -      cn   -    12.5 12.5 1
+XSWP1  p out   widei  csp  vdd  20   0.45 2
+XSWP2  n out   wideb  csp  vss  10   0.45 1
+XSWN1  p out   widei  csn  vdd  20   0.45 2
+XSWN2  n out   wideb  csn  vss  10   0.45 1
+XHP1   p csp   vss    out  vdd  0.5  20   1
+XHP2   n csp   vdd    out  vss  0.5  20   1
+XHN1   p csn   vss    out  vdd  0.5  20   1
+XHN2   n csn   vdd    out  vss  0.5  20   1
+XMPSW  p fp    ibias  vdd  vdd  20   1.8  4
+XSWFP  p vbn   wideb  fp   vdd  4    0.45 1
+XMNSW  n fn    nref   vss  vss  8    1.8  1
+XSWFN  n vbp   widei  fn   vss  2    0.45 1
+XMWB1  n wideb wide   vss  vss  1    0.45 1
+XMWB2  p wideb wide   vdd  vdd  2    0.45 1
+XMWI1  n widei wideb  vss  vss  1    0.45 1
+XMWI2  p widei wideb  vdd  vdd  2    0.45 1
 """)
 
 
@@ -418,20 +436,26 @@ def output_stage():
     # SMALL DEVICES, RESISTORS AND CAPACITORS
     groups = [
         Group("n", "vss", [
-            Row([strip(t, ["XMNS1", "XMNS2"]), single(t, "XMSA"), single(t, "XMSB"), single(t, "XMFN"),
+            Row([strip(t, ["XMNS1", "XMNS2"]), single(t, "XMNSW"), single(t, "XMSA"), single(t, "XMSB"), single(t, "XMFN"),
                  single(t, "XMOFFN"), single(t, "XMENB"), single(t, "XMOFFVN")]),
+            # wide switches; the plate-side devices have no dummies, whose gates would load the plate
+            Row([single(t, "XSWP2", 0), single(t, "XSWN2", 0), single(t, "XHP2", 0), single(t, "XHN2", 0),
+                 single(t, "XSWFN"), single(t, "XMWB1"), single(t, "XMWI1")]),
             Row([resistor(t, "XRZP"), resistor(t, "XRZN")] + ladder(t, ["XRF1", "XRF2"], 4)),
         ]),
         Group("p", "vdd", [
-            Row([strip(t, ["XMPS", "XMPS", "XMREF", "XMREF", "XMPS2", "XMPS2"] * 2), single(t, "XMOFFP"),
-                 single(t, "XMENB2")]),
+            Row([strip(t, ["XMPS", "XMPS", "XMREF", "XMREF", "XMPS2", "XMPS2", "XMPSW", "XMPSW"] * 2),
+                 single(t, "XMOFFP"), single(t, "XMENB2")]),
             Row([single(t, "XMFP"), single(t, "XMSC"), single(t, "XMSD"), single(t, "XMOFFVP")]),
+            Row([single(t, "XSWP1", 0), single(t, "XSWN1", 0), single(t, "XHP1", 0), single(t, "XHN1", 0),
+                 single(t, "XSWFP"), single(t, "XMWB2"), single(t, "XMWI2")]),
         ]),
         Group("n", "vss", [
             Row([capacitor(t, "XCCP"), capacitor(t, "XCCN"), capacitor(t, "XCFF")]),
+            Row([capacitor(t, "XCSP"), capacitor(t, "XCSN")]),
         ]),
     ]
-    plan = Plan("output_stage", groups, "gp gn fb en ibias".split())
+    plan = Plan("output_stage", groups, "gp gn fb en wide ibias".split())
     check(t, plan, {**drawn_n, **drawn_p})
     px = snap(width + 4.0)
     canvas.origin = (px, 0.0)

@@ -7,7 +7,7 @@ comma := ,
 space := $(subst ,, )
 CORNER_LIST := $(subst $(space),$(comma),$(CORNERS))
 
-.PHONY: tracking test check signoff sizing layout extracted picture hysteresis-corners replica-drains crossed-corners thold-sweep lte-piece clean
+.PHONY: tracking test check signoff sizing layout extracted picture hysteresis-corners replica-drains small-step crossed-corners thold-sweep lte-piece clean
 
 # main job: the whole circuit on the test waveform at typ
 tracking:
@@ -71,6 +71,19 @@ replica-drains: extracted
 	status=$$?; grep "^replica_drains" build/replica_drains.log >> runs/replica_drains.txt; \
 	if [ $$status -ne 0 ]; then { echo "signoff exit status $$status"; grep -iv "^replica_drains" build/replica_drains.log; } >> runs/replica_drains.txt; fi
 	@cat runs/replica_drains.txt
+
+# SMALL STEP
+# A 40 mV step at out on the linear stage alone at every corner, in both ranges, at 220 ohm and
+# with the 20 pF alone: the overshoot beside the loop_gain bench's margins.
+small-step: extracted
+	@mkdir -p runs
+	@echo "# overshoot of a 40 mV step at out, drawn core from its merged extraction, written by make small-step ($$(date -u +%Y-%m-%d))" > runs/small_step.txt
+	@echo "# signoff sim $(MODEL_RUNS) small_step --corner $(CORNER_LIST) --at wide=0,1 --at rload=220,1e12 --samples 0" >> runs/small_step.txt
+	@signoff sim -j 8 $(MODEL_RUNS) small_step --corner $(CORNER_LIST) --at wide=0,1 --at rload=220,1e12 --samples 0 \
+	  --out build/small_step > build/small_step.log 2>&1; \
+	status=$$?; grep "^small_step" build/small_step.log >> runs/small_step.txt; \
+	if [ $$status -ne 0 ]; then { echo "signoff exit status $$status"; grep -iv "^small_step" build/small_step.log; } >> runs/small_step.txt; fi
+	@cat runs/small_step.txt
 
 # HOLD-TIME PLATEAU
 # The model at each corner with t_hold moved 10% each way, and the edges of the f_sw plateau

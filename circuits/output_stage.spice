@@ -55,7 +55,7 @@ XSWN2 out wideb csn vss sg13_hv_nmos w=10u l=0.45u ng=1
 * PLATE HOLD
 * With wide high the switched plate follows out through a weak pair of long devices, so the
 * capacitor keeps about the charge it has when it rejoins. At 20 MHz the 0.23 pF is 35 kohm,
-* well under the hold; a 0.5/20 pair cost 0.5 MHz at slow_hot.
+* well under the hold. The 0.5/20 pairs cost 0.3 MHz at slow_hot.
 XHP1 csp vss out vdd sg13_hv_pmos w=0.5u l=20u ng=1               ; always on, weak
 XHP2 csp vdd out vss sg13_hv_nmos w=0.5u l=20u ng=1
 XHN1 csn vss out vdd sg13_hv_pmos w=0.5u l=20u ng=1

@@ -5,8 +5,9 @@ The plan was reviewed before any circuit work by reading, hand calculation and s
 behavioural estimates. Each finding below was worked as a concrete failing case. We keep
 the fix and the test or run that covers it, and say plainly where that test is still to
 come. Findings R1 onwards came from a second reading of the plan and from the first
-transistor runs, J1 onwards from the work that shortened CI, and K1 onwards from the work
-on the sense chain.
+transistor runs, J1 onwards from the work that shortened CI, K1 onwards from the work
+on the sense chain, W1 onwards from two reviews of the second-range plan, and P1 onwards
+from the review of the power-pin and package plan. The P rows are later work.
 
 .. list-table::
    :header-rows: 1
@@ -295,7 +296,8 @@ on the sense chain.
        20 us piece at typ.
      - moderate
      - Sets the bandwidth goals of the second range.
-     - Not built. The second range's rows.
+     - bandwidth_wide and bandwidth_wide_extracted (20 MHz at every corner). The second
+       range on the whole circuit and the 10 MHz LTE envelope are not built yet.
    * - H8
      - The drawn comparator has no row in the core configuration.
      - moderate
@@ -345,3 +347,110 @@ on the sense chain.
        reads low while cmp is already high by a wide margin. A smaller sense resistor or a
        larger N would shrink the comparator's 28 mV hysteresis in proportion.
      - runs/replica_drains.txt. Listed in signoff/pending as replica_drain_range.
+   * - W1
+     - With the OTA tail and the class-AB idle both doubled, the true margin at 220 ohm is
+       27 to 42 degrees whatever the Miller capacitor (0.38 to 2.4 pF).
+     - serious
+     - The second range raises the output pole (class-AB idle) and switches Miller
+       capacitance. The OTA's gm stays.
+     - phase_margin_wide and peaking_220_wide at every corner (merged extraction),
+       peaking_220_wide_extracted on Magic's own netlists.
+   * - W2
+     - The second range's design bandwidth doubled a first-range figure that the
+       re-compensation changed (16.6 against 13.0 MHz at slow_hot).
+     - moderate
+     - The second range is designed from the re-compensated first range.
+     - The first range's rows with wide low. Every first-range figure of the README is
+       within 0.5 degrees and 0.2 MHz of the run before.
+   * - W3
+     - Five 1 MHz tracking runs, the model's own, a range change and a quiescent run would
+       add about 25 minutes of CI.
+     - moderate
+     - Runs start near steady state. The 1 MHz rows run at slow_hot and fast_hot in CI and at
+       the other corners in a make target. The range change runs alone on the linear stage.
+     - The CI-time table of the README. The 1 MHz tracking runs are not built yet.
+   * - W4
+     - The 1 MHz sine sits 3 to 6% from an f_sw step at ff and 3.0 V.
+     - moderate
+     - t_hold swept on both waveforms at both supplies.
+     - Not built. Listed in signoff/pending as wide_whole_circuit.
+   * - W5
+     - With wide low the 1 MHz sine reads 29.7 mV at typ and about 42 mV at slow_hot, so a
+       wide pin that does nothing would pass the tracking rows.
+     - moderate
+     - A planted fault wires the output stage's wide port to vss in linear_stage.spice.
+     - bandwidth_wide_extracted catches it (signoff/hilotrack_core.toml). The wide error
+       row at slow_hot is not built yet.
+   * - W6
+     - Stack feeds at 1.5x with 0.60 pF leave 1.9 and 0.9 degrees over the 220 ohm and
+       no-load rows at fast_hot before switch parasitics. At 2x the idle current is 10.3
+       mA, not 8.
+     - serious
+     - Both stack feeds doubled by switched copies (idle 10.25 mA at typ). Each Miller
+       capacitor split into 0.63 pF and a switched 0.23 pF on one 2.1 kohm zero resistor,
+       swept again at 1.7 and 2.6 kohm with the switches drawn. 56.7 degrees at worst.
+     - bandwidth_wide, phase_margin_wide, phase_margin_no_load_wide, peaking_220_wide at
+       every corner, quiescent_current_wide at typ (12.6 mA), and the core's wide rows.
+   * - W7
+     - With a flat quiescent current the efficiency ceiling of the test sine at 3.0 V is
+       57.9%, under the 59.0% that slow_hot measures.
+     - moderate
+     - The ceiling follows the class-AB law I_p I_n = I_idle^2.
+     - Not built. Listed in signoff/pending as wide_whole_circuit.
+   * - W8
+     - A switched Miller plate that floats and rejoins at another potential puts about
+       0.57 pC onto gp, some 0.3 V on out for tens of nanoseconds.
+     - serious
+     - The switch joins the plate to out, and a weak pair of long devices holds the plate
+       at out while it is out. A short run of its own toggles wide on the 1 MHz sine.
+     - range_change_peak and range_change_settled at typ (49.1 and 31.8 mV against 150
+       and 50 mV on the merged extraction).
+   * - W9
+     - The wide runs' CI time was planned without a measured 1 MHz run.
+     - minor
+     - Each added run's measured time goes into the README before its rows land.
+     - The CI-time table of the README for the runs added so far.
+   * - W10
+     - A 7% longer t_hold moves fast_hot from 676 to 723 ns against the first range's 606
+       to 723 ns hold row.
+     - moderate
+     - If one t_hold cannot serve both waveforms, wide also selects the hold timer's
+       resistor.
+     - Not built. Listed in signoff/pending as wide_whole_circuit.
+   * - P1
+     - Decoupling sized from gate charge alone lets pvdd - pgnd ring 554 mV peak to peak
+       against the 300 mV budget.
+     - serious
+     - A bank of about 0.8 nF for pvdd, sized from the commutated inductor current.
+     - Later work, the package bench's rail rows.
+   * - P2
+     - The driver chain crossed from vdd to pvdd at its largest stage, and the PA pin
+       followed vss from -158 to +203 mV.
+     - serious
+     - Each whole chain on pvdd and pgnd from its first inverter after the dead-time gates.
+     - Later work, the package bench's vss - pgnd and PA-pin rows.
+   * - P3
+     - Both domains ring near 200 MHz and couple through the board node, 189 to 221 mV of
+       vdd - vss.
+     - serious
+     - Each bank damped, and the loop benches run with the package's supply paths.
+     - Later work, the vdd - vss row and the margin rows with the package.
+   * - P4
+     - The PA-pin row at one corner and load missed its worst case, and a vdd - vss row
+       catches the NMOS source on vss only while the bank is under 3.9 nF.
+     - moderate
+     - The PA-pin row at every corner and once at 220 ohm, and the fault caught by the vss
+       pin's mean current.
+     - Later work, those rows and the fault.
+   * - P5
+     - The package runs would add about 3,500 s of analysis.
+     - moderate
+     - The package bench covers one rising and one falling lx edge from near steady state,
+       and the test waveform with the package runs in a make target.
+     - Later work, the README's CI-time table.
+   * - P6
+     - The substrate does not join the two grounds at an edge, 0.3 to 2 kohm between tap
+       rings against 2.5 ohm of bond path at 200 MHz.
+     - minor
+     - The benches put 300 ohm between vss and pgnd.
+     - Later work, the package bench.

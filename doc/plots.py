@@ -34,6 +34,7 @@ SWITCHING_FREQUENCY = "tracking.fsw_mhz"
 LTE_EFFICIENCY = "lte.efficiency_pct"
 CLOSED_LOOP_COLUMNS = ("frequency", "gain")
 CLOSED_LOOP_LOADS = (("22 ohm", ""), ("220 ohm", "_rload_220"))
+WIDE = "_wide_1"
 
 
 @dataclasses.dataclass
@@ -219,8 +220,9 @@ def read_closed_loop(path):
     return data[:, 0], data[:, 1]
 
 
-def closed_loop(run):
+def closed_loop(run, wide=False):
     folder = run.spec / "closed_loop"
+    tail = WIDE if wide else ""
     corners = [corner for corner in run.corners if (folder / corner).is_dir()]
     if not corners:
         raise FileNotFoundError(f"{folder}: no folder of any corner {', '.join(run.corners)}")
@@ -230,19 +232,26 @@ def closed_loop(run):
     paths = []
     for axis, (load, suffix) in zip(axes, CLOSED_LOOP_LOADS):
         for corner in corners:
-            frequency, gain = read_closed_loop(folder / f"{corner}{suffix}" / "closed_loop.dat")
+            frequency, gain = read_closed_loop(folder / f"{corner}{suffix}{tail}" / "closed_loop.dat")
             axis.semilogx(frequency / 1e6, gain, label=corner, linewidth=0.9)
-            paths.append(folder / f"{corner}{suffix}" / "cells.spice")
+            paths.append(folder / f"{corner}{suffix}{tail}" / "cells.spice")
         axis.set_xlabel("frequency (MHz)", fontsize=8)
         axis.set_title(f"into {load}", fontsize=8)
         axis.tick_params(labelsize=7)
         axis.grid(True, which="both", linewidth=0.3)
     axes[0].set_ylabel("out / source (dB)", fontsize=8)
     axes[0].legend(fontsize=6, loc="lower left")
-    figure.suptitle("Closed-loop response of the linear stage", fontsize=9)
-    caption(figure, f"Run {run.name}, spec/closed_loop/CORNER and CORNER_rload_220, closed_loop.dat. "
+    if wide:
+        figure.suptitle("Closed-loop response of the linear stage, wide high", fontsize=9)
+    else:
+        figure.suptitle("Closed-loop response of the linear stage", fontsize=9)
+    caption(figure, f"Run {run.name}, spec/closed_loop/CORNER{tail} and CORNER_rload_220{tail}, closed_loop.dat. "
                     f"{same_netlists(paths, run.blocks)}.")
     return figure
+
+
+def closed_loop_wide(run):
+    return closed_loop(run, wide=True)
 
 
 def lte_efficiency(run):
@@ -258,6 +267,7 @@ PLOTS = {
     "tracking": tracking,
     "efficiency_fsw": efficiency_and_frequency,
     "closed_loop": closed_loop,
+    "closed_loop_wide": closed_loop_wide,
     "lte_efficiency": lte_efficiency,
 }
 

@@ -53,7 +53,8 @@ def fake_run(folder, lte=False, cells=MIXED_CELLS):
     # closed-loop response, one pole
     frequency = np.logspace(4, 9, 26)
     for index, corner in enumerate(CORNERS):
-        for suffix, pole_hz in (("", 20e6 + 5e6 * index), ("_rload_220", 60e6 + 5e6 * index)):
+        for suffix, pole_hz in (("", 20e6 + 5e6 * index), ("_rload_220", 60e6 + 5e6 * index),
+                                ("_wide_1", 35e6 + 5e6 * index), ("_rload_220_wide_1", 90e6 + 5e6 * index)):
             gain = 20 * np.log10(2 / np.abs(1 + 1j * frequency / pole_hz))
             (spec / "closed_loop" / f"{corner}{suffix}").mkdir(parents=True)
             (spec / "closed_loop" / f"{corner}{suffix}" / "cells.spice").write_text(cells)
@@ -78,7 +79,7 @@ def test_every_plot_but_lte_is_drawn(tmp_path, capsys):
     fake_run(tmp_path / "run")
     status = plots.main([str(tmp_path / "run"), "--out", str(tmp_path / "png")])
     assert status == 1
-    for name in ("tracking", "efficiency_fsw", "closed_loop"):
+    for name in ("tracking", "efficiency_fsw", "closed_loop", "closed_loop_wide"):
         path = tmp_path / "png" / f"{name}.png"
         assert png_size(path) == (500, 300)
         assert path.stat().st_size < 100_000
@@ -146,6 +147,28 @@ def test_closed_loop_panels_follow_the_load(tmp_path):
     frequency = light.get_xdata()
     at_40mhz = np.argmin(np.abs(frequency - 40))
     assert light.get_ydata()[at_40mhz] > heavy.get_ydata()[at_40mhz] + 3
+
+
+def test_wide_plot_reads_the_wide_folders(tmp_path):
+    run = fake_run(tmp_path / "run")
+    first, wide = plots.closed_loop(run), plots.closed_loop_wide(run)
+    # one-pole stand-ins: typ at 20 MHz in the first range and 35 MHz with wide high, 22 ohm
+    frequency = first.axes[0].lines[0].get_xdata()
+    at_20mhz = np.argmin(np.abs(frequency - 20))
+    for figure, pole_mhz in ((first, 20), (wide, 35)):
+        assert figure.axes[0].lines[0].get_ydata()[at_20mhz] == pytest.approx(
+            20 * np.log10(2 / abs(1 + 1j * frequency[at_20mhz] / pole_mhz)), abs=0.01)
+    assert "wide high" in caption_of(wide) and "wide high" not in caption_of(first)
+    assert "CORNER_wide_1" in caption_of(wide) and "_wide_1" not in caption_of(first)
+
+
+def test_missing_wide_response_names_its_path(tmp_path):
+    run = fake_run(tmp_path / "run")
+    path = run.spec / "closed_loop" / "slow_hot_rload_220_wide_1" / "closed_loop.dat"
+    path.unlink()
+    with pytest.raises(FileNotFoundError, match=re.escape(str(path))):
+        plots.closed_loop_wide(run)
+    plots.closed_loop(run)
 
 
 def test_caption_names_how_the_run_was_made(tmp_path):

@@ -16,26 +16,26 @@ The core (ota, output_stage, replica_sense, comparator) is drawn by one gdstk sc
 
 ## Results
 
-Every figure in the first three tables comes from one `make check` run on a clean clone of commit 1d8954b, 2026-12-21, on 8 cores. ota, output_stage, replica_sense and comparator are simulated from their extraction with the fingers of each array merged (build/merged), and switch_driver and bias from their schematics. The tracking figures use the test waveform 0.625 + 0.5 sin(2 pi 500 kHz t) V into 22 ohm with 20 pF, trim at mid-code 100, from a start near steady state (see Benches). The run ended in SIGNOFF PASS for signoff/hilotrack_core.toml and SIGNOFF PASS for signoff/hilotrack.toml. The datasheet (doc/datasheet.md) gives the same run as min, typ and max with the model's figures.
+Every figure in the first three tables comes from one `make check` run on a clean clone of commit 6a18b35, 2026-12-21, on 8 cores, with wide low (the first range). ota, output_stage, replica_sense and comparator are simulated from their extraction with the fingers of each array merged (build/merged), and switch_driver and bias from their schematics. The tracking figures use the test waveform 0.625 + 0.5 sin(2 pi 500 kHz t) V into 22 ohm with 20 pF, trim at mid-code 100, from a start near steady state (see Benches). The run ended in SIGNOFF PASS for signoff/hilotrack_core.toml and SIGNOFF PASS for signoff/hilotrack.toml. The datasheet (doc/datasheet.md) gives the same run as min, typ and max with the model's figures.
 
 | Row | Limit | typ | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|---|
 | Buck share of the load current (%) | at least 50 | 69.7 | 61.6 | 61.3 | 79.5 | 79.1 |
-| Tracking error, peak (mV) | at most 50 | 17.8 | 16.9 | 24.7 | 11.9 | 17.9 |
+| Tracking error, peak (mV) | at most 50 | 17.8 | 17.0 | 24.7 | 11.9 | 17.9 |
 | Efficiency (%) | at least 45 | 53.8 | 58.4 | 58.8 | 49.3 | 49.8 |
 | Average f_sw (MHz) | 0.5 to 2 | 1.0 | 1.0 | 1.0 | 1.5 | 1.5 |
 | Model against transistors, average f_sw (%) | at most 15 | 0 | 0 | 0 | 0 | 0 |
-| 1-dB bandwidth, 22 ohm (MHz) | at least 10 | 20.3 | 18.6 | 13.0 | 33.4 | 22.9 |
-| 1-dB bandwidth on Magic's own extraction (MHz) | at least 10 | 20.3 | 18.6 | 13.0 | 33.4 | 22.9 |
-| Phase margin, 22 ohm (deg) | at least 50 | 78.9 | 83.2 | 82.1 | 75.2 | 75.0 |
-| Phase margin, 220 ohm (deg) | at least 50 | 68.3 | 73.7 | 71.9 | 65.4 | 60.6 |
+| 1-dB bandwidth, 22 ohm (MHz) | at least 10 | 20.2 | 18.6 | 13.0 | 33.3 | 22.8 |
+| 1-dB bandwidth on Magic's own extraction (MHz) | at least 10 | 20.2 | 18.6 | 12.9 | 33.3 | 22.8 |
+| Phase margin, 22 ohm (deg) | at least 50 | 79.0 | 83.4 | 82.2 | 75.4 | 75.1 |
+| Phase margin, 220 ohm (deg) | at least 50 | 68.5 | 73.9 | 72.1 | 65.6 | 60.9 |
 | Bias start-up, worst case (us) | at most 5 | 0.11 | 0.13 | 0.14 | 0.09 | 0.10 |
 | Output ripple at f_sw (mV, stretch) | at most 10 | 5.6 | 5.3 | 8.9 | 3.2 | 5.7 |
 | LTE efficiency, model (%, stretch) | at least 50 | 46.3 | 49.0 | 49.2 | 43.3 | 43.7 |
-| Phase margin, 20 pF and no load (deg) | at least 45 | 60.2 | 60.1 | 62.0 | 59.7 | 54.0 |
+| Phase margin, 20 pF and no load (deg) | at least 45 | 60.4 | 59.7 | 62.0 | 59.9 | 54.2 |
 | Closed-loop peaking, 220 ohm (dB) | at most 2 | 0.01 | 0.00 | 0.00 | 0.21 | 0.39 |
 | Closed-loop peaking, 220 ohm, Magic's own extraction (dB) | at most 2 | 0.01 | 0.00 | 0.00 | 0.21 | 0.39 |
-| Hysteresis band without mismatch, Magic's own extraction (mA) | 10.08 to 12.32 | 11.09 | 10.37 | 10.22 | 12.13 | 12.10 |
+| Hysteresis band without mismatch, Magic's own extraction (mA) | 10.08 to 12.32 | 11.09 | 10.37 | 10.22 | 12.12 | 12.10 |
 | Dead time, shorter transition (ns) | 3 to 6 | 4.1 | 4.9 | 5.1 | 3.3 | 3.5 |
 | Forced pulse (ns) | 40 to 60 | 49.3 | 57.8 | 56.8 | 41.9 | 41.6 |
 | Driver delay, cmp to lx (ns) | at most 25 | 5.9 | 6.7 | 7.5 | 4.6 | 5.2 |
@@ -46,15 +46,15 @@ The last nine rows are the project's own, from the stability plan, the sense-cha
 
 | Row | Limit | Figure |
 |---|---|---|
-| Hysteresis band within 25% of 11.2 mA, 20 mismatch samples at slow_cold | 19 of 20 | 20 of 20 (9.90 to 10.86 mA) |
+| Hysteresis band within 25% of 11.2 mA, 20 mismatch samples at slow_cold | 19 of 20 | 20 of 20 (10.05 to 10.94 mA) |
 | Quiescent supply current, typ, no load, 0.625 V input | at most 16 mA | 6.59 mA |
 | Switching on a 250 kHz envelope, typ | 0.5 to 2 MHz | 1.0 MHz |
 | Upper trip point at out 0.25 and 2.25 V against 1.25 V, slow_cold | within 3% | +1.23 and -1.11% |
 | Lower trip point at out 0.25 and 2.25 V against 1.25 V, slow_cold | within 3% | -1.20 and +1.09% |
 | Forced pulse at 3.6 V, slow_hot | 40 to 60 ns | 58.5 ns |
 | Forced pulse at 3.0 V, fast_cold | 40 to 60 ns | 41.1 ns |
-| Output offset, mean and 3 sigma of 20 samples at typ | within 10 mV | -8.4 to 9.1 mV |
-| Class-AB idle current, 20 samples at typ | 3.61 to 4.51 mA | 3.80 to 4.45 mA |
+| Output offset, mean and 3 sigma of 20 samples at typ | within 10 mV | -8.7 to 9.2 mV |
+| Class-AB idle current, 20 samples at typ | 3.61 to 4.51 mA | 3.72 to 4.33 mA |
 | Dead time, 20 samples at fast_cold | 3 to 6 ns | 3.26 to 3.36 ns |
 
 The last eight rows are the project's own. The class-AB idle row passes on the draws its 20 samples get: with the merged core's shorted dummies left out, a netlist with the same nominal figures, two of the samples fell outside it (3.538 and 4.546 mA, doc/failures/class-ab-idle-spread.md). The power_down bench runs four cases at each corner: en falling at the peak inductor current on the test waveform with the 22 ohm load (case 1), en falling at the upper and lower band edges with no load (cases 2 and 3), and en rising with no load (case 4). Its rows are the project's own, from the enable and power-down plan:
@@ -69,11 +69,11 @@ The last eight rows are the project's own. The class-AB idle row passes on the d
 | Gate drive of either power switch after the rectifier phase, cases 1 to 3 | at most 0.6 V | 1.1 mV or less |
 | Gate drive of either power switch from en rising to ready, case 4 | at most 0.6 V | 0.7 mV or less |
 
-Three faults are planted as patches under tests/faults/ and caught by signoff's faults check in the run above: the bias without its start-up device (caught by startup), the hold-timer resistor at half its length (t_hold 417 ns at typ, caught by hold_time_typ), and the NMOS-off sense taken ahead of its delay in the dead-time interlock (0.65 ns at fast_cold from gn off to gp on, caught by dead_time). The core's configuration carries the layout fault, the replica drains strapped to out, which LVS catches.
+Three faults are planted as patches under tests/faults/ and caught by signoff's faults check in the run above: the bias without its start-up device (caught by startup), the hold-timer resistor at half its length (t_hold 417 ns at typ, caught by hold_time_typ), and the NMOS-off sense taken ahead of its delay in the dead-time interlock (0.65 ns at fast_cold from gn off to gp on, caught by dead_time). The core's configuration carries the layout fault, the replica drains strapped to out, which LVS catches, and the wide fault, the output stage's wide port tied to vss in linear_stage.spice, which bandwidth_wide_extracted catches (12.94 MHz at slow_hot).
 
-Against the previous signed-off run (commit e4dde4b) the sense chain is new: the replica drains are held at out by amplifiers, the I_h reference is drawn from the I_h unit, and the comparator's bias is 3.5% lower to centre the band. The band without mismatch fell from 10.61 to 12.94 mA over the corners (runs/hysteresis_corners.txt of e4dde4b) to 10.22 to 12.13 mA on the merged extraction, and the 20 samples at slow_cold from 10.56 to 11.61 mA to 9.90 to 10.86 mA, with their centres within -0.84 to 0.78 mA. The tracking figures moved by at most 0.02 mV of error, 0.31 points of efficiency (down) and 0.3 points of share (up), and f_sw is unchanged. The quiescent current rose by 0.08 mA, the drain amplifiers' and the copy's bias. The phase margins moved by up to 0.4 degrees, the longest time from the inductor emptying to active falling by 25 ns, and every driver figure reads as in that run.
+Against the previous signed-off run (commit 1d8954b) the second range is new (see Second range below). With wide low the first range reads as before: the share, efficiency, f_sw, ripple, driver and power-down figures are the same to their last digit, the tracking error within 0.02 mV, the band without mismatch within 0.01 mA, the 1-dB bandwidths within 0.1 MHz, the phase margins within 0.4 degrees and the peaking within 0.01 dB, and the quiescent current is 6.59 mA in both. The mismatch rows take other draws, because the output stage's new devices take draws of their own: the band's 20 samples at slow_cold span 10.05 to 10.94 mA (9.90 to 10.86 before), with their centres within -1.06 to 0.86 mA, the offset -8.7 to 9.2 mV and the class-AB idle current 3.72 to 4.33 mA.
 
-The drawn core changes little against its schematic. Schematic figures are from `signoff sim signoff/hilotrack.toml BENCH --corner ... --samples 0 --schematic` on commit 1d8954b, and the extracted figures beside them from the run above:
+The drawn core changes little against its schematic. Schematic figures are from `signoff sim signoff/hilotrack.toml BENCH --corner ... --samples 0 --schematic` on commit 1d8954b, before the second range, and the extracted figures beside them from that commit's clean-clone run:
 
 | Figure | Schematic | Extracted |
 |---|---|---|
@@ -85,13 +85,48 @@ The drawn core changes little against its schematic. Schematic figures are from 
 | Efficiency at typ (%) | 54.0 | 53.8 |
 | Ripple at typ (mV) | 6.1 | 5.6 |
 
-The crossings of process, supply, temperature and passives that the locked corners leave out are run by `make crossed-corners` on the extracted core (runs/crossed_corners.txt, 36 runs at seven crossings, on the circuits of the run above). The loop holds at every crossing: 59.6 degrees at 220 ohm, 52.1 degrees with no load, 0.53 dB of peaking and 13.4 MHz of bandwidth at worst. Every other row holds at every crossing, one of them by a hair. The forced pulse is 40.06 ns against 40 ns at ss, 3.0 V, 85 C with bcs passives (39.79 ns before the driver lost 14 transistors, doc/failures/driver-forced-pulse-supply.md). The hysteresis band spans 9.49 to 13.06 mA over the crossings without mismatch, inside the 25% window (13.948 mA at ss, 3.0 V, -40 C with bcs passives before the reference was drawn from the I_h unit, doc/failures/band-crossing-edge.md). The record also shows the hold_time rows missed at every crossing, because each of them holds t_hold inside the plateau of one locked corner and `signoff sim` judges all five at a crossing. t_hold spans 662 to 1002 ns over the crossings, and the model's plateau was not run there.
+The crossings of process, supply, temperature and passives that the locked corners leave out are run by `make crossed-corners` on the extracted core (runs/crossed_corners.txt, 36 runs at seven crossings, on the circuits of commit 1d8954b, first range only). The loop holds at every crossing: 59.6 degrees at 220 ohm, 52.1 degrees with no load, 0.53 dB of peaking and 13.4 MHz of bandwidth at worst. Every other row holds at every crossing, one of them by a hair. The forced pulse is 40.06 ns against 40 ns at ss, 3.0 V, 85 C with bcs passives (39.79 ns before the driver lost 14 transistors, doc/failures/driver-forced-pulse-supply.md). The hysteresis band spans 9.49 to 13.06 mA over the crossings without mismatch, inside the 25% window (13.948 mA at ss, 3.0 V, -40 C with bcs passives before the reference was drawn from the I_h unit, doc/failures/band-crossing-edge.md). The record also shows the hold_time rows missed at every crossing, because each of them holds t_hold inside the plateau of one locked corner and `signoff sim` judges all five at a crossing. t_hold spans 662 to 1002 ns over the crossings, and the model's plateau was not run there.
 
 ### Sense chain over the output range
 
 The trip points were read with the hysteresis bench at env 0.125, 0.625 and 1.125 V (out at 0.25, 1.25 and 2.25 V) at the five corners without mismatch (runs/hysteresis_corners.txt, `make hysteresis-corners` on commit 856695f) and at the seven crossings (runs/crossed_corners.txt). Each trip point stays within 1.62% of its value at 1.25 V at every corner and crossing, the largest at fast_hot. About 1.1% of that is the divider's 62 uA/V, which the output devices carry and the bench does not count as load current. The old diode-cascode drains moved the lower trip point by 10% (finding H3).
 
 The replica drains were swept from -50 to +100 mA of load current at the same three levels and every corner (runs/replica_drains.txt, `make replica-drains`). Both drains stay within 3.6 mV of out wherever the trip points lie (load current within 10 mA), dn follows out within 10 mV over the whole 50 mA sink range, and dp over the whole 100 mA source range from out = 1.25 V up. At out = 0.25 V dp follows only up to 36 to 48 mA, because the PMOS replica current and I_h flow through the 1 kohm sense resistor and its drop reaches out (K1 in doc/design_review.rst, listed in signoff/pending as replica_drain_range). A 22 ohm PA draws 11 mA at 0.25 V.
+
+### Second range
+
+wide high selects the linear stage's range for 10 MHz channels. Both stack feeds of the class-AB control are doubled by switched copies, which raises the idle current from 4.10 to 10.25 mA at typ (linear_dc, no mismatch) and the output pole with it, and 0.23 pF of each 0.86 pF Miller capacitor is switched out. The zero resistors stay at 2.1 kohm, the best of 1.7, 2.1 and 2.6 kohm with wide high and the switches drawn. The OTA is unchanged, because a larger OTA gm kept the true margin at 220 ohm near 30 degrees whatever the Miller capacitor (W1 in doc/design_review.rst). A transmission gate joins the switched plate to out, so its capacitance loads out and not the gate, and a pair of weak always-on devices holds the plate at out while it is switched out (doc/failures/wide-miller-switch.md). The buck, the comparator band and t_hold are the same in both ranges.
+
+The two ranges at every corner, from the run of the Results section (merged extraction) and, for the overshoot, from runs/small_step.txt (`make small-step` on the same circuits). Limits of the second range are rows of the project's own: at least 20 MHz, 50 degrees at 22 and 220 ohm, 45 degrees with the 20 pF alone, at most 2 dB of peaking and 16 mA of quiescent current at typ. The overshoot is that of a 40 mV step at out with 1 ns edges, on the linear stage alone, and has no row.
+
+| Figure | Range | typ | slow_cold | slow_hot | fast_cold | fast_hot |
+|---|---|---|---|---|---|---|
+| 1-dB bandwidth, 22 ohm (MHz) | first | 20.2 | 18.6 | 13.0 | 33.3 | 22.8 |
+| | second | 34.7 | 29.9 | 22.6 | 54.2 | 40.8 |
+| 1-dB bandwidth, Magic's own extraction (MHz) | first | 20.2 | 18.6 | 12.9 | 33.3 | 22.8 |
+| | second | 34.6 | 29.9 | 22.6 | 54.1 | 40.7 |
+| Phase margin, 22 ohm (deg) | first | 79.0 | 83.4 | 82.2 | 75.4 | 75.1 |
+| | second | 74.4 | 79.5 | 77.6 | 71.1 | 69.6 |
+| Phase margin, 220 ohm (deg) | first | 68.5 | 73.9 | 72.1 | 65.6 | 60.9 |
+| | second | 63.5 | 67.3 | 66.7 | 60.7 | 56.7 |
+| Phase margin, 20 pF alone (deg) | first | 60.4 | 59.7 | 62.0 | 59.9 | 54.2 |
+| | second | 57.4 | 57.2 | 59.3 | 56.1 | 51.8 |
+| Peaking, 220 ohm (dB) | first | 0.01 | 0.00 | 0.00 | 0.21 | 0.39 |
+| | second | 0.12 | 0.00 | 0.00 | 0.49 | 0.81 |
+| Peaking, 220 ohm, Magic's own extraction (dB) | first | 0.01 | 0.00 | 0.00 | 0.21 | 0.39 |
+| | second | 0.12 | 0.00 | 0.00 | 0.49 | 0.82 |
+| Overshoot of a 40 mV step, 220 ohm (%) | first | 2.1 | 0.8 | 0.9 | 6.0 | 8.4 |
+| | second | 5.9 | 1.9 | 1.5 | 11.0 | 13.0 |
+| Overshoot of a 40 mV step, 20 pF alone (%) | first | 11.5 | 6.7 | 8.0 | 14.2 | 18.3 |
+| | second | 13.5 | 9.0 | 9.4 | 17.5 | 20.2 |
+| Quiescent current, no load, 0.625 V in (mA) | first | 6.59 | | | | |
+| | second | 12.56 | | | | |
+
+The overshoot follows the margins, as a second-order loop's does: the least margin (fast_hot, the 20 pF alone) gives the largest overshoot in both ranges, and the overshoot of the first range agrees with the 8.1 and 17.9% at fast_hot that a step bench of the same kind read on commit 2d3ebc8.
+
+The range change is run on the linear stage with its replica, the 22 ohm load returned to 1.25 V and 0.625 + 0.5 sin(2 pi 1 MHz t) at env, with wide raised at the envelope's falling zero crossing and lowered at its rising one (benches/range_change.sp). The peak of |out - 2 env| is 31.2 mV within 1 us of the rising edge and 49.1 mV within 1 us of the falling one, against 150 mV, and 23.0 and 31.8 mV over the microsecond after that, against 50 mV. Over one period before any edge it is 31.8 mV, the first range's own error on this sine with the linear stage alone, so the falling edge raises the largest error by at most 17 mV, and the microsecond after either edge reads no more than the steady error. Both rows are met at typ.
+
+With the output stage's wide port tied to vss in linear_stage.spice (tests/faults/wide_pin_on_vss.patch), the second range's bandwidth on Magic's own extraction reads 12.94 MHz at slow_hot and 18.6 MHz at slow_cold, and bandwidth_wide_extracted fails, which signoff's faults check confirms in the run above. The second range on the whole circuit (the 1 MHz sine, t_hold for both waveforms, the model and its efficiency ceiling) is not built yet and stands in signoff/pending as wide_whole_circuit.
 
 ## Stability of the linear stage
 
@@ -130,6 +165,7 @@ The flow also needs ngspice 45, Magic and netgen (which signoff runs), the IHP S
 | `make extracted` | Magic's netlists through `signoff extract`, and the same with each array's fingers merged (layout/merge.py) | build/extracted/, build/merged/ |
 | `make picture` | PNG of the drawn core ($PYTHON_EXE with the klayout module) | doc/core_layout.png |
 | `make hysteresis-corners` | hysteresis bench at the five corners without mismatch, at env 0.625, 0.125 and 1.125 V | runs/hysteresis_corners.txt |
+| `make small-step` | a 40 mV step at out on the linear stage at the five corners, in both ranges, at 220 ohm and with the 20 pF alone | runs/small_step.txt |
 | `make replica-drains` | dp and dn against out over -50 to +100 mA of load current at env 0.125, 0.625 and 1.125 V and the five corners | runs/replica_drains.txt |
 | `make crossed-corners` | each block's shortest bench at seven crossings of process, supply, temperature and passives, outside CI | runs/crossed_corners.txt |
 | `make sizing` | gm/ID and inverter-chain delay tables from the kit | sizing/tables/ |
@@ -138,24 +174,30 @@ The flow also needs ngspice 45, Magic and netgen (which signoff runs), the IHP S
 
 ## CI time
 
-`.ci/run` on a clean clone of commit 1d8954b took 14 minutes 20 s of wall time on 8 cores: 72 s for the core configuration's spec check, 679 s for the whole-circuit spec check and 94 s for its three faults. The clean-clone run of commit e4dde4b, before the new sense chain, took 11 minutes 18 s on the same machine earlier in the day, with 544 s for the whole-circuit spec check. A second clean-clone `.ci/run`, of commit 4825a5a, whose changes since 1d8954b are documents, plots, records and a comment in circuits/replica_sense.spice, took 16 minutes 7 s with the same verdicts (whole-circuit spec check 764 s, 5,129 s of whole-circuit and 395 s of core analysis). This machine's speed changed by up to half over the day, so only times taken side by side compare closely. Analysis time of the runs of the spec checks of 1d8954b, as `make check` prints it:
+`.ci/run` on a clean clone of commit 6a18b35 took 46 minutes 53 s of wall time on 8 cores: 362 s for the core configuration's spec check, 2,167 s for the whole-circuit spec check and 226 s for its three faults. The machine ran about 2.8 times slower than for the run of 1d8954b (14 minutes 20 s), earlier the same day. The hold and dead_time runs, whose circuits did not change, took 655 and 375 s against 236 and 152 s, and the whole-circuit analysis came to 14,790 s against 4,584 s. Side by side on this machine, the tracking deck at typ took 381 s on the circuits of 6a18b35 and 363 s on those of 6aae20d, which differ only in the second range's devices, so those cost about 5% of a whole-circuit run. Only times taken side by side compare closely. Analysis time of the runs of the spec checks, as `make check` prints it:
 
-| Runs | Count | One run, 1d8954b (s) | Sum, 1d8954b (s) | Sum, e4dde4b (s) |
-|---|---|---|---|---|
-| model, block benches and one tracking run at each corner | 25 | 3 to 196 | 1273 | 1016 |
-| power_down, four cases at each corner | 20 | 40 to 89 | 1057 | 968 |
-| tracking, five corners and the 250 kHz case | 6 | 125 to 187 | 939 | 786 |
-| lte, block benches at each corner | 20 | 3 to 41 | 446 | 365 |
-| hysteresis, 20 samples and the two trip-point runs | 22 | 12 to 18 | 300 | 231 |
-| hold, seven cases | 7 | 25 to 42 | 236 | 249 |
-| dead_time, 20 samples | 20 | 7 to 8 | 152 | 180 |
-| quiescent | 1 | 65 | 65 | 46 |
-| linear_dc, 20 samples | 20 | 3 to 4 | 66 | 43 |
-| closed_loop, loop_gain and startup | 25 | 1 to 4 | 51 | 32 |
-| total, whole circuit | | | 4,584 | 3,915 |
-| core configuration, closed_loop and hysteresis on Magic's own extraction | 15 | 2 to 61 | 305 | about 30, closed_loop alone |
+| Runs | Count | Sum, 6a18b35 (s) | One run, 1d8954b (s) | Sum, 1d8954b (s) | Sum, e4dde4b (s) |
+|---|---|---|---|---|---|
+| model, block benches and one tracking run at each corner | 25 | 4063 | 3 to 196 | 1273 | 1016 |
+| power_down, four cases at each corner | 20 | 2855 | 40 to 89 | 1057 | 968 |
+| tracking, five corners and the 250 kHz case | 6 | 3236 | 125 to 187 | 939 | 786 |
+| lte, block benches at each corner | 20 | 1494 | 3 to 41 | 446 | 365 |
+| hysteresis, 20 samples and the two trip-point runs | 22 | 1211 | 12 to 18 | 300 | 231 |
+| hold, seven cases | 7 | 655 | 25 to 42 | 236 | 249 |
+| dead_time, 20 samples | 20 | 375 | 7 to 8 | 152 | 180 |
+| quiescent | 1 | 201 | 65 | 65 | 46 |
+| linear_dc, 20 samples | 20 | 187 | 3 to 4 | 66 | 43 |
+| closed_loop, loop_gain and startup | 25 | 179 | 1 to 4 | 51 | 32 |
+| closed_loop and loop_gain with wide high, 22 and 220 ohm at each corner | 20 | 131 | | | |
+| quiescent with wide high | 1 | 163 | | | |
+| range_change | 1 | 40 | | | |
+| total, whole circuit | | 14,790 | | 4,584 | 3,915 |
+| core configuration, closed_loop and hysteresis on Magic's own extraction | 15 | 1060 | 2 to 61 | 305 | about 30, closed_loop alone |
+| core configuration, closed_loop with wide high | 10 | 121 | | | |
 
-The new sense chain costs in three ways. Every whole-circuit run evaluates more devices: the merged netlist holds 384 MOS devices against 321, because replica_sense went from 27 to 89 (57 of its own and 32 strip-end dummies with gate, drain and source on one net). Side by side, 1 us of the tracking deck at typ took 33.5 s against 26.3 s for the circuits of e4dde4b, with the same 12,941 against 12,935 Newton iterations, 24% more matrix load time and 55% more factor time. The model and lte benches run the hysteresis deck at three output levels for the model's trip points, one run of three passes against one pass before. The core configuration runs the hysteresis deck at the five corners on Magic's netlists, with its slow windows narrowed to 4.0 to 7.5 mA, which shortened each of those runs by about a third (48 to 61 s in the run above, 74 to 89 s with the full windows in an earlier run of the five corners). On 2 cores the analysis comes to about 41 minutes a core. The second range adds two 1 MHz tracking runs at slow_hot and fast_hot and the model bench at typ in the wide range to this check, about 550 s of analysis at the figures above, and three more corners of the 1 MHz run in a make target.
+The second range's runs add 334 s of whole-circuit and 121 s of core analysis, 2.8% of the total, and the wide fault reruns the core's closed_loop at the five corners (25 s of the core's faults check). At the speed of the 1d8954b run that is about 160 s.
+
+The new sense chain costs in three ways. Every whole-circuit run evaluates more devices: the merged netlist holds 384 MOS devices against 321, because replica_sense went from 27 to 89 (57 of its own and 32 strip-end dummies with gate, drain and source on one net). Side by side, 1 us of the tracking deck at typ took 33.5 s against 26.3 s for the circuits of e4dde4b, with the same 12,941 against 12,935 Newton iterations, 24% more matrix load time and 55% more factor time. The model and lte benches run the hysteresis deck at three output levels for the model's trip points, one run of three passes against one pass before. The core configuration runs the hysteresis deck at the five corners on Magic's netlists, with its slow windows narrowed to 4.0 to 7.5 mA, which shortened each of those runs by about a third (48 to 61 s in the run of 1d8954b, 74 to 89 s with the full windows in an earlier run of the five corners). On 2 cores the analysis of the 1d8954b run comes to about 41 minutes a core, and that of the 6a18b35 run to about 133 minutes a core, over the 120 minute bound, so a 2-core machine as slow as the one of the 6a18b35 run would not finish CI in time. The second range on the whole circuit will add two 1 MHz tracking runs at slow_hot and fast_hot and the model bench at typ in the wide range, about 550 s of analysis at the speed of the 1d8954b run, and three more corners of the 1 MHz run in a make target.
 
 The levers of the work that shortened CI were measured one at a time on this machine, on the circuits of commit e4dde4b, alone or side by side:
 
@@ -194,23 +236,23 @@ The model and lte benches run their block benches for themselves, because benche
 | File | Kind | What it judges |
 |---|---|---|
 | signoff/hilotrack.toml | models | every locked row of the whole circuit at the five corners, the project's own rows and the bias fault. ota, output_stage, replica_sense and comparator are simulated from build/merged |
-| signoff/hilotrack_core.toml | analog | DRC and LVS of the four drawn cells, the 1-dB bandwidth, the peaking at 220 ohm and the hysteresis band on Magic's own extraction at the five corners, and the layout fault |
+| signoff/hilotrack_core.toml | analog | DRC and LVS of the four drawn cells, the 1-dB bandwidth and the peaking at 220 ohm in both ranges and the hysteresis band on Magic's own extraction at the five corners, the layout fault and the wide fault |
 
-Magic extracts one transistor per finger (1,051 in the four cells, against 141 in the schematics). layout/merge.py writes identical fingers back as one device with m copies, which keeps every capacitor and leaves 257 transistors, 116 of them strip-end dummies with gate, drain and source on one net. The 35 dummies whose four terminals share one net stay in, although they carry no current and no charge, because each takes a mismatch draw and leaving them out changes which draws the other devices get (doc/failures/class-ab-idle-spread.md). signoff accepts these netlists through its `extracted` key. The rows of the core configuration are judged on Magic's own netlists.
+Magic extracts one transistor per finger (1,086 in the four cells, against 157 in the schematics). layout/merge.py writes identical fingers back as one device with m copies, which keeps every capacitor and leaves 283 transistors, 126 of them strip-end dummies with gate, drain and source on one net. The 36 dummies whose four terminals share one net stay in, although they carry no current and no charge, because each takes a mismatch draw and leaving them out changes which draws the other devices get (doc/failures/class-ab-idle-spread.md). signoff accepts these netlists through its `extracted` key. The rows of the core configuration are judged on Magic's own netlists.
 
 ## Blocks
 
 | Block | File | Contents |
 |---|---|---|
 | ota | circuits/ota.spice | PMOS-input folded cascode, 650 uA tail into a 320/0.9 um pair, 92 uA folded branches, floating class-AB copy in the summing branch |
-| output_stage | circuits/output_stage.spice | 1.2 mm PMOS and 0.6 mm NMOS output devices in 200 fingers each, with one finger of each (the replicas) brought out as dp and dn, translinear class-AB control for 4.1 mA idle, 0.86 pF Miller capacitors with 2.1 kohm zero resistors, 8k/8k divider with a 0.38 pF feed-forward capacitor |
+| output_stage | circuits/output_stage.spice | 1.2 mm PMOS and 0.6 mm NMOS output devices in 200 fingers each, with one finger of each (the replicas) brought out as dp and dn, translinear class-AB control for 4.1 mA idle (10.3 mA with wide high, both stack feeds doubled by switched copies), 0.63 pF Miller capacitors with 2.1 kohm zero resistors and a further 0.23 pF on each that a transmission gate joins to out with wide low, 8k/8k divider with a 0.38 pF feed-forward capacitor |
 | replica_sense | circuits/replica_sense.spice | each replica drain held at out by a rail-to-rail amplifier around a pass device (NMOS from dp into the sense resistor, PMOS from R1 into dn), 1 pF Miller capacitors with 10 kohm zero resistors, the NMOS replica current copied from R1 onto R2 by a common-gate pair at the top rail, 1 kohm to vss on each side |
 | comparator | circuits/comparator.spice | PMOS pair with a cross-coupled load at 0.8 of its diodes, I_h = (6 + code) units of 1.4 um against a reference of seven units (28 uA at mid-code), steered into sense or sref by cmp |
 | switch_driver | circuits/switch_driver.spice | hold timer (t_hold 820 ns at typ) with restart on every output edge, forced pulse timed by an rppd and cap_cmim ramp against vdd/2, dead-time interlock, tapered chains, 8.4 mm PMOS and 2.0 mm NMOS switches, power-down sequence with one-shot rectifiers, zero-current detection and an 8 us timer |
 | bias | circuits/bias.spice | beta multiplier plus V_GS/R leg, start-up, ready after the currents settle, five 20 uA sinks (19.3 uA for the comparator, which centres the band over the corners) |
 | linear_stage, hilotrack | circuits/linear_stage.spice, circuits/hilotrack.spice | wiring levels |
 
-The pins of the top level are env, out, lx, en, trim2, trim1, trim0, vdd and vss. trim[2:0] sets I_h from 0.6 to 1.3 times its mid-code value in steps of 0.1. The design has no synthesised logic, because the specification asks for none. The driver's gates are transistor-level and are judged by the hold, dead_time and power_down benches.
+The pins of the top level are env, out, lx, en, wide, trim2, trim1, trim0, vdd and vss. trim[2:0] sets I_h from 0.6 to 1.3 times its mid-code value in steps of 0.1. wide selects the linear stage's range: low for 5 MHz channels, high for 10 MHz channels. The design has no synthesised logic, because the specification asks for none. The driver's gates are transistor-level and are judged by the hold, dead_time and power_down benches.
 
 ## Layout
 
@@ -220,6 +262,7 @@ layout/core.py holds a device table and a floorplan for each cell, and layout/dr
 - The OTA's input pair is common-centroid over two rows with dummies, each row cut in two by an n-well tie to keep its middle within the latch-up distance, and its folding sinks and summing mirror are interleaved.
 - The comparator's input pair is common-centroid over two rows, and its four load devices share one centroid in 0.8 um fingers. The I_h units and the seven units of their reference share two rows of 1.4 um fingers, on either side of the tail.
 - In replica_sense each amplifier's mirror diodes sit beside their copies in drain-sharing pairs, its input pairs are ABBA strips, and R1 and R2 are interleaved in two segments each.
+- The second range's switches and hold devices sit in a row of their own in each well group, and the switched Miller capacitors in a row below the fixed ones. The devices on the switched plate have no end dummies, whose gates would load the plate.
 - Every strip ends in a shorted dummy. NMOS groups have a substrate ring and PMOS groups an n-well ring, with well ties at both ends of every row.
 
 ![drawn core](doc/core_layout.png)
@@ -240,7 +283,11 @@ The picture is made by layout/picture.py (`make picture`) from the GDS of `make 
 | linear_dc | benches/linear_dc.sp | offset_mv, idle_ma, offsets at both ends of the input range |
 | dead_time | benches/dead_time.sp | dead_time_ns at one cmp edge each way, short enough for mismatch samples |
 | replica_drains (runs/model_runs.toml) | benches/replica_drains.sp | dp_follows_ma and dn_follows_ma, the source and sink currents up to which each drain stays within 10 mV of out, and dp_trip_error_mv and dn_trip_error_mv within 10 mA of zero, at env_dc |
+| range_change | benches/range_change.sp | range_peak_mv and range_settled_mv, the peak of out - 2 env within 1 us of each wide edge and over the next 1 us, on the 1 MHz sine into 22 ohm, each edge and a reference window with no edge |
+| small_step (runs/model_runs.toml) | benches/small_step.sp | overshoot_pct, rise_ns and settle_ns of a 40 mV step at out into rload (220 ohm unless set, 1e12 for the 20 pF alone) |
 | power_down | benches/power_down.sp | out_min_v and out_to_vdd_v in every case, residual_ma, active_fall_us, active_lag_ns and late_drive_v when en falls at the peak inductor current with 22 ohm (case 1) or at either band edge with no load (cases 2 and 3), early_drive_v when en rises with no load (case 4) |
+
+Every bench of the linear stage or the whole circuit drives wide from a source through 1 kohm, low unless the bench's parameter wide is 1. range_change drives it with 1 ns edges: up at the envelope's falling zero crossing at 1.5 us and down at the rising one at 4 us, away from the sine's peaks. small_step takes a 0.1 ns step ceiling, because the rise lasts only 2 to 3 ns and a 0.5 ns ceiling read the overshoot 2 points high.
 
 The ripple is taken as the largest deviation of out - 2 env from its fit by the DC term and the first three envelope harmonics, over 4 to 8 us. The transient benches of the whole circuit (tracking, quiescent, power_down) start near their steady state: the supply on, en high (low in power_down case 4), the bias ready timer charged, out at twice the envelope and the inductor at about its current at that instant. They run from zero with uic, so no DC operating point of the driver's latches is solved, and the driver switches within 0.1 us. The tracking run starts with 35 mA in the inductor (33.6 mA at typ at the start of an envelope period), takes the error from 4 us and the other figures over 4 to 8 us, and ends at 8 us. power_down case 1 ends 1.2 us after active falls and case 4 0.4 us after ready rises. The bias's start from zero, on supply ramps and an enable step, is judged by the startup bench, and the whole circuit's start on en rising by power_down case 4. Steps are held short, because a Newton iterate far from the solution can carry a NaN out of the kit's PSP model and stop the run (doc/failures/bench-timestep-collapse.md). The tracking and power_down decks have a 0.7 ns step ceiling and 0.5 ns for the 250 kHz case, the quiescent deck 1 ns, and the hysteresis deck 5 ns with first-order integration.
 
@@ -281,7 +328,7 @@ The datasheet's plots are drawn from one signoff run folder:
 
     python3 doc/plots.py [RUN] [--out DIR] [--only NAME] [--made TEXT]
 
-RUN defaults to build/signoff/hilotrack and the PNGs go to RUN/plots unless DIR is given. The script draws the tracking waveform at typ (tracking.png), efficiency and f_sw over the corners (efficiency_fsw.png), the closed-loop response of every corner into 22 and 220 ohm (closed_loop.png) and the LTE efficiency of the model (lte_efficiency.png). Each caption names the run folder, with TEXT beside it (the commit and date of the run), and says which blocks were simulated from the extracted layout and which from the schematic, as read from the cells.spice of the runs. A plot whose file or figure is missing fails with the path it read and leaves no PNG, and the command then exits with status 1. The LTE plot fails this way until the model gives lte.efficiency_pct.
+RUN defaults to build/signoff/hilotrack and the PNGs go to RUN/plots unless DIR is given. The script draws the tracking waveform at typ (tracking.png), efficiency and f_sw over the corners (efficiency_fsw.png), the closed-loop response of every corner into 22 and 220 ohm in each range (closed_loop.png, closed_loop_wide.png) and the LTE efficiency of the model (lte_efficiency.png). Each caption names the run folder, with TEXT beside it (the commit and date of the run), and says which blocks were simulated from the extracted layout and which from the schematic, as read from the cells.spice of the runs. A plot whose file or figure is missing fails with the path it read and leaves no PNG, and the command then exits with status 1. The LTE plot fails this way until the model gives lte.efficiency_pct.
 
 tests/cases/lte_envelope.py synthesizes the LTE test envelope with a fixed seed. It is a 16QAM OFDM signal of a 5 MHz channel (300 subcarriers of 15 kHz, 512-point IFFT at 7.68 MHz, normal cyclic prefix), clipped to a PAR of 7 dB and mapped so that its zero is at 0.125 V and its peak at 1.125 V. A piece of it is written as a two-column PWL file for the XSPICE filesource of ngspice:
 

@@ -22,6 +22,7 @@ hilotrack is a hybrid envelope-tracking supply modulator for the PA of an LTE ha
 | out | output | PA supply, twice env |
 | lx | output | switching node of the buck, to the inductor |
 | en | input | enable, active high, CMOS levels of vdd |
+| wide | input | range of the linear stage, CMOS levels of vdd: low for 5 MHz channels, high for 10 MHz channels |
 | trim2, trim1, trim0 | input | hysteresis band from 0.6 to 1.3 times mid-code in steps of 0.1, mid-code 100 |
 | vdd | supply | 3.0 to 3.6 V |
 | vss | supply | ground |
@@ -43,7 +44,7 @@ When en rises, the bias starts and the driver keeps both power switches off unti
 
 ## Performance
 
-The extracted figures come from one `make check` run on a clean clone of commit 1d8954b, 2026-12-21. ota, output_stage, replica_sense and comparator are simulated there from their extraction with the fingers of each array merged, and switch_driver and bias from their schematics. The band at the five corners is taken on Magic's own extraction. Min and max are taken over the five corners below and, where a row has them, over its cases and mismatch samples.
+The extracted figures come from one `make check` run on a clean clone of commit 6a18b35, 2026-12-21, with wide low unless a row says otherwise. ota, output_stage, replica_sense and comparator are simulated there from their extraction with the fingers of each array merged, and switch_driver and bias from their schematics. The band at the five corners is taken on Magic's own extraction. Min and max are taken over the five corners below and, where a row has them, over its cases and mismatch samples.
 
 | Corner | MOS | vdd | Temperature | Resistors and capacitors |
 |---|---|---|---|---|
@@ -53,7 +54,7 @@ The extracted figures come from one `make check` run on a clean clone of commit 
 | fast_cold | ff | 3.6 V | -40 C | bcs |
 | fast_hot | ff | 3.6 V | 85 C | bcs |
 
-The schematic figures come from `signoff sim signoff/hilotrack.toml BENCH --corner ... --samples 0 --schematic` on commit 1d8954b, with no mismatch. Figures marked model come from the Python model with its parameters from the block benches at each corner.
+The schematic figures come from `signoff sim signoff/hilotrack.toml BENCH --corner ... --samples 0 --schematic` on commit 1d8954b, before the second range, with no mismatch. Figures marked model come from the Python model with its parameters from the block benches at each corner.
 
 | Parameter | Limit | Min | Typ | Max | Schematic, min to max |
 |---|---|---|---|---|---|
@@ -63,17 +64,17 @@ The schematic figures come from `signoff sim signoff/hilotrack.toml BENCH --corn
 | Buck share of the load current (%) | at least 50 | 61.3 | 69.7 | 79.5 | typ 69.6 |
 | Output ripple at f_sw, peak (mV, stretch) | at most 10 | 3.2 | 5.6 | 8.9 | typ 6.1 |
 | f_sw on a 250 kHz envelope, typ (MHz) | 0.5 to 2 | | 1.0 | | |
-| 1-dB bandwidth into 22 ohm (MHz) | at least 10 | 13.0 | 20.3 | 33.4 | 12.7 to 32.0, typ 19.7 |
-| Phase margin at 22 and 220 ohm (deg) | at least 50 | 60.6 | 68.3 | 83.2 | 62.8 to 83.2 |
-| Phase margin with 20 pF and no load (deg) | at least 45 | 54.0 | 60.2 | 62.0 | 58.3 to 74.3 |
+| 1-dB bandwidth into 22 ohm (MHz) | at least 10 | 13.0 | 20.2 | 33.3 | 12.7 to 32.0, typ 19.7 |
+| Phase margin at 22 and 220 ohm (deg) | at least 50 | 60.9 | 68.5 | 83.4 | 62.8 to 83.2 |
+| Phase margin with 20 pF and no load (deg) | at least 45 | 54.2 | 60.4 | 62.0 | 58.3 to 74.3 |
 | Closed-loop peaking into 220 ohm (dB) | at most 2 | 0 | 0.01 | 0.39 | 0 to 0.56 |
 | Quiescent current, typ, no load, 0.625 V in (mA) | at most 16 | | 6.59 | | |
 | Bias start-up after enable or a supply ramp (us) | at most 5 | 0 | 0.11 | 0.14 | |
-| Hysteresis band within 25% of 11.2 mA, 20 samples at slow_cold | 19 of 20 | 9.90 mA | 20 of 20 | 10.86 mA | |
-| Hysteresis band without mismatch (mA) | 10.08 to 12.32 | 10.22 | 11.09 | 12.13 | |
+| Hysteresis band within 25% of 11.2 mA, 20 samples at slow_cold | 19 of 20 | 10.05 mA | 20 of 20 | 10.94 mA | |
+| Hysteresis band without mismatch (mA) | 10.08 to 12.32 | 10.22 | 11.09 | 12.12 | |
 | Trip point at out 0.25 and 2.25 V against 1.25 V, slow_cold (%) | within 3 | -1.20 | | +1.23 | |
-| Output offset, mean and 3 sigma of 20 samples at typ (mV) | within 10 | -8.4 | | 9.1 | |
-| Class-AB idle current, 20 samples at typ (mA) | 3.61 to 4.51 | 3.80 | | 4.45 | |
+| Output offset, mean and 3 sigma of 20 samples at typ (mV) | within 10 | -8.7 | | 9.2 | |
+| Class-AB idle current, 20 samples at typ (mA) | 3.61 to 4.51 | 3.72 | | 4.33 | |
 | Dead time, each transition (ns) | 3 to 6 | 3.26 | 4.12 | 5.61 | same, the driver is schematic in both |
 | Forced pulse (ns) | 40 to 60 | 41.1 | 49.3 | 58.5 | same |
 | Driver delay, cmp to lx (ns) | at most 25 | 4.6 | 5.9 | 7.5 | same |
@@ -95,6 +96,25 @@ The trip points move with out by at most 1.62% over the corners and crossings, a
 
 The noise is that of the linear stage with its bias, replica and comparator, from .noise with 0.625 V in and no load current. The simulator's devices are silent in a transient, so the switching adds nothing to this estimate, and the buck's ripple at f_sw is given by the ripple row instead.
 
+## Second range
+
+wide high raises the linear stage's bandwidth for 10 MHz channels. The class-AB idle current rises from 4.1 to 10.3 mA at typ and part of the Miller capacitance is switched out, and the buck, the band and t_hold stay as they are. The figures are from the same run (extracted core, merged), the overshoot from `make small-step` on the same circuits. The limits are the project's own, the first range's rows at twice the channel.
+
+| Parameter, wide high | Limit | Min | Typ | Max | First range, min to max |
+|---|---|---|---|---|---|
+| 1-dB bandwidth into 22 ohm (MHz) | at least 20 | 22.6 | 34.7 | 54.2 | 13.0 to 33.3 |
+| 1-dB bandwidth into 22 ohm, Magic's own extraction (MHz) | at least 20 | 22.6 | 34.6 | 54.1 | 12.9 to 33.3 |
+| Phase margin at 22 and 220 ohm (deg) | at least 50 | 56.7 | 63.5 | 79.5 | 60.9 to 83.4 |
+| Phase margin with 20 pF and no load (deg) | at least 45 | 51.8 | 57.4 | 59.3 | 54.2 to 62.0 |
+| Closed-loop peaking into 220 ohm (dB) | at most 2 | 0 | 0.12 | 0.82 | 0 to 0.39 |
+| Overshoot of a 40 mV step at out, 220 ohm (%) | | 1.5 | 5.9 | 13.0 | 0.8 to 8.4 |
+| Overshoot of a 40 mV step at out, 20 pF alone (%) | | 9.0 | 13.5 | 20.2 | 6.7 to 18.3 |
+| Quiescent current, typ, no load, 0.625 V in (mA) | at most 16 | | 12.56 | | typ 6.59 |
+| Peak error within 1 us of a wide edge, 1 MHz sine, typ (mV) | at most 150 | 31.2 | | 49.1 | |
+| Peak error over the next 1 us, 1 MHz sine, typ (mV) | at most 50 | 23.0 | | 31.8 | |
+
+The range-change rows toggle wide once each way on 0.625 + 0.5 sin(2 pi 1 MHz t) into 22 ohm, on the linear stage alone, where the first range's own peak error on that sine is 31.8 mV. The second range on the whole circuit (tracking, efficiency and f_sw on the 1 MHz sine, and the model) is not characterised yet.
+
 ## Model against transistors
 
 The model and the whole circuit on the test waveform at each corner, from the model bench of the run above. The model's f_sw lands on the same plateau as the transistors' at every corner.
@@ -102,7 +122,7 @@ The model and the whole circuit on the test waveform at each corner, from the mo
 | Corner | f_sw (MHz) model / transistors | Error (mV) | Efficiency (%) | Ripple (mV) | Buck share (%) |
 |---|---|---|---|---|---|
 | typ | 1.0 / 1.0 | 16.1 / 17.8 | 55.8 / 53.8 | 5.4 / 5.6 | 70.1 / 69.7 |
-| slow_cold | 1.0 / 1.0 | 15.3 / 16.9 | 60.2 / 58.4 | 4.8 / 5.3 | 62.3 / 61.6 |
+| slow_cold | 1.0 / 1.0 | 15.3 / 17.0 | 60.2 / 58.4 | 4.8 / 5.3 | 62.3 / 61.6 |
 | slow_hot | 1.0 / 1.0 | 23.2 / 24.7 | 60.3 / 58.8 | 8.4 / 8.9 | 61.9 / 61.3 |
 | fast_cold | 1.5 / 1.5 | 10.4 / 11.9 | 51.5 / 49.3 | 3.1 / 3.2 | 80.4 / 79.5 |
 | fast_hot | 1.5 / 1.5 | 16.3 / 17.9 | 51.8 / 49.8 | 5.4 / 5.7 | 79.8 / 79.1 |
@@ -132,6 +152,8 @@ Each plot is drawn by doc/plots.py from the run folder of the run above, and its
 ![efficiency and f_sw over the corners](efficiency_fsw.png)
 
 ![closed-loop response over the corners](closed_loop.png)
+
+![closed-loop response over the corners, wide high](closed_loop_wide.png)
 
 ![LTE efficiency of the model](lte_efficiency.png)
 

@@ -1,6 +1,6 @@
 # hilotrack
 
-hilotrack is a hybrid envelope-tracking supply modulator for the power amplifier of an LTE handset, on IHP SG13G2 with the 3.3 V devices. A linear stage with a gain of 2 sets the PA supply from the envelope, and a buck carries most of the load current. The buck is switched by a hysteretic comparator that watches the linear stage's output current. That current is sensed by 1:200 replicas of the class-AB output devices, so there is no sense resistor in the load path. The comparator's hysteresis is a designed current I_h, trimmed by three pins, which makes the current band 2 N I_h whatever the sense resistor does. A hold-time limit in the driver keeps the switching frequency near 1 MHz on fast envelopes, where a plain hysteretic loop would fall to the envelope frequency.
+hilotrack is a hybrid envelope-tracking supply modulator for the power amplifier of an LTE handset, on IHP SG13G2 with the 3.3 V devices. A linear stage with a gain of 2 sets the PA supply from the envelope, and a buck carries most of the load current. The buck is switched by a hysteretic comparator that watches the linear stage's output current. That current is sensed by 1:200 replicas of the class-AB output devices, so there is no sense resistor in the load path. The comparator's hysteresis is a designed current I_h, trimmed by three pins, which makes the current band 2 N I_h whatever the sense resistor does. A hold-time limit in the driver keeps the switching frequency near 1 MHz on fast envelopes, where a plain hysteretic loop would fall to the envelope frequency. A pin wide switches the linear stage into a second range for 10 MHz channels, with at least 20 MHz of 1-dB bandwidth, by raising its class-AB idle current and switching out part of its Miller capacitance.
 
 ```
  env (50 ohm) --> [ota] --gp,gn--> [output_stage] ---------+---> out (PA supply, 22 ohm)
@@ -125,6 +125,8 @@ The two ranges at every corner, from the run of the Results section (merged extr
 The overshoot follows the margins, as a second-order loop's does: the least margin (fast_hot, the 20 pF alone) gives the largest overshoot in both ranges, and the overshoot of the first range agrees with the 8.1 and 17.9% at fast_hot that a step bench of the same kind read on commit 2d3ebc8.
 
 The range change is run on the linear stage with its replica, the 22 ohm load returned to 1.25 V and 0.625 + 0.5 sin(2 pi 1 MHz t) at env, with wide raised at the envelope's falling zero crossing and lowered at its rising one (benches/range_change.sp). The peak of |out - 2 env| is 31.2 mV within 1 us of the rising edge and 49.1 mV within 1 us of the falling one, against 150 mV, and 23.0 and 31.8 mV over the microsecond after that, against 50 mV. Over one period before any edge it is 31.8 mV, the first range's own error on this sine with the linear stage alone, so the falling edge raises the largest error by at most 17 mV, and the microsecond after either edge reads no more than the steady error. Both rows are met at typ.
+
+The sense chain and the power-down sequence do not depend on the range. With wide high the hysteresis band reads within 0.3% of its first-range value at typ, slow_cold and fast_cold, and each trip point at out 0.25 and 2.25 V stays within 1.53% of its value at 1.25 V (1.32% with wide low), although the replicas' idle current rises from 21 to 51 uA. The four power_down cases at typ with wide high meet every row of theirs (out between -0.002 V and 1.05 V below vdd, 0.012 to 0.015 mA left, active falling 0.48 to 2.57 us after en). These runs are `signoff sim signoff/hilotrack.toml hysteresis|power_down --corner ... --samples 0 --at wide=0,1` on the circuits of 6a18b35 and are not in CI.
 
 With the output stage's wide port tied to vss in linear_stage.spice (tests/faults/wide_pin_on_vss.patch), the second range's bandwidth on Magic's own extraction reads 12.94 MHz at slow_hot and 18.6 MHz at slow_cold, and bandwidth_wide_extracted fails, which signoff's faults check confirms in the run above. The second range on the whole circuit (the 1 MHz sine, t_hold for both waveforms, the model and its efficiency ceiling) is not built yet and stands in signoff/pending as wide_whole_circuit.
 

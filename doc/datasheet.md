@@ -1,6 +1,6 @@
 # hilotrack datasheet
 
-hilotrack is a hybrid envelope-tracking supply modulator for the PA of an LTE handset, on IHP SG13G2 with the 3.3 V devices. A linear stage with a gain of 2 drives the PA supply out from the envelope input env, and a buck carries most of the load current through an off-chip inductor from lx. The buck is switched by a hysteretic comparator on the linear stage's current, which is sensed by 1:200 replicas of the class-AB output devices, so no sense resistor sits in the load path. A hold-time limit in the driver keeps the switching near 1 MHz on fast envelopes.
+hilotrack is a hybrid envelope-tracking supply modulator for the PA of an LTE handset, on IHP SG13G2 with the 3.3 V devices. A linear stage with a gain of 2 drives the PA supply out from the envelope input env, and a buck carries most of the load current through an off-chip inductor from lx. The buck is switched by a hysteretic comparator on the linear stage's current, which is sensed by 1:200 replicas of the class-AB output devices, so no sense resistor sits in the load path. A hold-time limit in the driver keeps the switching near 1 MHz on fast envelopes. A pin wide switches the linear stage into a second range for 10 MHz channels, with at least 20 MHz of 1-dB bandwidth, by raising its class-AB idle current and switching out part of its Miller capacitance.
 
 ## Block diagram
 

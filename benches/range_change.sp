@@ -1,13 +1,7 @@
 range change of the linear stage while it tracks a 1 MHz envelope into 22 ohm
-* wide rises once and falls once, each edge at a zero crossing of the envelope, where the
-* load current is near zero and the slope is steepest. For each edge the deck prints the
-* peak of |out - 2 env| from the edge to 1 us after it, and from 1 us to 2 us after it. The
-* same peak over one envelope period before the first edge is the ordinary tracking error.
-
 * TIMING
-* The run starts from the operating point at env 0.625 V and settles for 0.5 us. The
-* reference window follows. wide rises at the falling zero crossing at 1.5 us and falls at
-* the rising one at 4 us, so each settled window ends before the next edge.
+* Each edge at a zero crossing of the envelope, where the slope is steepest, and each
+* settled window ends before the next edge.
 .param t_ref=0.5u t_rise=1.5u t_fall=4u
 .param window=1u                                                 ; one envelope period
 .param t_stop=6.1u                                               ; 0.1 us past the last window

@@ -1,16 +1,11 @@
-small-signal step of the linear stage: 20 mV at env, 40 mV at out, into 220 ohm unless rload is set
-* env steps from 0.625 V, settled, with a 1 ns edge. overshoot_pct is the peak of out beyond
-* its final value over the step of out, 0 if out does not pass it. rise_ns is the time from
-* 10 to 90 % of the step, settle_ns the time from the middle of the env edge to the last
-* time out is more than 1 % of the step away from its final value. The final value is the
-* mean of out over the last 100 ns, so the run must have settled before them.
+small-signal step of the linear stage, 40 mV at out, into 220 ohm unless rload is set
 .param rload=220                                                 ; 1e12 or more leaves the 20 pF alone
 .param step=20m
 .param t_step=0.1u                                               ; middle of the env edge
 .param t_stop=1.1u
 .param final_window=100n
-* The step ceiling is a twentieth of the 2 ns rise. With 20 pF alone and wide high at typ,
-* 0.5 ns read 8.7 % overshoot, 0.2 ns 6.9 %, 0.1 ns 6.65 % and 0.05 ns 6.57 %.
+* A twentieth of the 2 ns rise. With the 20 pF alone and wide high at typ, 0.5 ns read 8.7%
+* overshoot, 0.2 ns 6.9%, 0.1 ns 6.65% and 0.05 ns 6.57%.
 .param tmax=0.1n
 .csparam step={step}
 .csparam t_step={t_step}
@@ -64,8 +59,8 @@ let t90 = -1
 let t_settled = -1
 
 * STEP OF OUT
-* The step is read from out itself, before the edge and over the last 100 ns. It must be
-* within half of twice the env step, or out did not follow.
+* Read from out itself, before the edge and over the last 100 ns, so the run must have
+* settled before them.
 if t_end < t_stop - 1n | t_final < t_step
   echo "error: the run ends before the final window"
   let ok = 0

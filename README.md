@@ -176,7 +176,7 @@ The flow also needs ngspice 45, Magic and netgen (which signoff runs), the IHP S
 
 ## CI time
 
-`.ci/run` on a clean clone of commit 6a18b35 took 46 minutes 53 s of wall time on 8 cores: 362 s for the core configuration's spec check, 2,167 s for the whole-circuit spec check and 226 s for its three faults. The machine ran about 2.8 times slower than for the run of 1d8954b (14 minutes 20 s), earlier the same day. The hold and dead_time runs, whose circuits did not change, took 655 and 375 s against 236 and 152 s, and the whole-circuit analysis came to 14,790 s against 4,584 s. Side by side on this machine, the tracking deck at typ took 381 s on the circuits of 6a18b35 and 363 s on those of 6aae20d, which differ only in the second range's devices, so those cost about 5% of a whole-circuit run. A second clean-clone `.ci/run`, of commit 5634e39, whose changes since 6a18b35 are documents, plots, plot code with its tests and comments in two benches, took 49 minutes 25 s with the same verdicts and figures (core spec check 334 s, whole-circuit spec check 2,296 s, faults 281 s, 15,674 s of whole-circuit and 1,076 s of core analysis; the second range's runs 384 s and 108 s). Only times taken side by side compare closely. Analysis time of the runs of the spec checks of 6a18b35, as `make check` prints it:
+`.ci/run` on a clean clone of commit 6a18b35 took 46 minutes 53 s of wall time on 8 cores: 362 s for the core configuration's spec check, 2,167 s for the whole-circuit spec check and 226 s for its three faults. The machine ran about 2.8 times slower than for the run of 1d8954b (14 minutes 20 s), earlier the same day. The hold and dead_time runs, whose circuits did not change, took 655 and 375 s against 236 and 152 s, and the whole-circuit analysis came to 14,790 s against 4,584 s. Side by side on this machine, the tracking deck at typ took 381 s on the circuits of 6a18b35 and 363 s on those of 6aae20d, which differ only in the second range's devices, so those cost about 5% of a whole-circuit run. A second clean-clone `.ci/run`, of commit 5634e39, whose changes since 6a18b35 are documents, plots, plot code with its tests, signoff/pending and comments in circuits/output_stage.spice and two benches, took 49 minutes 25 s with the same verdicts and figures (core spec check 334 s, whole-circuit spec check 2,296 s, faults 281 s, 15,674 s of whole-circuit and 1,076 s of core analysis; the second range's runs 384 s and 108 s). Only times taken side by side compare closely. Analysis time of the runs of the spec checks of 6a18b35, as `make check` prints it:
 
 | Runs | Count | Sum, 6a18b35 (s) | One run, 1d8954b (s) | Sum, 1d8954b (s) | Sum, e4dde4b (s) |
 |---|---|---|---|---|---|

@@ -241,10 +241,7 @@ def closed_loop(run, wide=False):
         axis.grid(True, which="both", linewidth=0.3)
     axes[0].set_ylabel("out / source (dB)", fontsize=8)
     axes[0].legend(fontsize=6, loc="lower left")
-    if wide:
-        figure.suptitle("Closed-loop response of the linear stage, wide high", fontsize=9)
-    else:
-        figure.suptitle("Closed-loop response of the linear stage", fontsize=9)
+    figure.suptitle("Closed-loop response of the linear stage" + (", wide high" if wide else ""), fontsize=9)
     caption(figure, f"Run {run.name}, spec/closed_loop/CORNER{tail} and CORNER_rload_220{tail}, closed_loop.dat. "
                     f"{same_netlists(paths, run.blocks)}.")
     return figure

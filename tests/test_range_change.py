@@ -77,27 +77,15 @@ def test_window_peaks_and_worst_of_each_kind(tmp_path, error, expected):
 
 # MISSING OR GARBLED INPUT
 
-def test_range_pin_that_never_falls_prints_no_figure(tmp_path):
-    figures, log = run(tmp_path, case(0.09, 0.025, 0.06, 0.04), lines=((" {t_fall} {vdd} {t_fall + 1n} 0)", ")"),))
-    assert "error: wide did not rise and fall" in log
-    assert not figures
-
-
-def test_edge_inside_the_reference_window_prints_no_figure(tmp_path):
-    figures, log = run(tmp_path, case(0.09, 0.025, 0.06, 0.04), parameters=(("t_rise=1.5u", "t_rise=1.2u"),))
-    assert "error: wide rose inside the reference window" in log
-    assert not figures
-
-
-def test_fall_inside_the_settled_window_of_the_rise_prints_no_figure(tmp_path):
-    figures, log = run(tmp_path, case(0.09, 0.025, 0.06, 0.04), parameters=(("t_fall=4u", "t_fall=3u"),))
-    assert "error: wide fell before the end of the settled window after it rose" in log
-    assert not figures
-
-
-def test_run_short_of_the_last_window_prints_no_figure(tmp_path):
-    figures, log = run(tmp_path, case(0.09, 0.025, 0.06, 0.04), parameters=((".param t_stop=6.1u", ".param t_stop=5.5u"),))
-    assert "error: the run ends before the last settled window" in log
+@pytest.mark.parametrize("change, message", [
+    (dict(lines=((" {t_fall} {vdd} {t_fall + 1n} 0)", ")"),)), "error: wide did not rise and fall"),
+    (dict(parameters=(("t_rise=1.5u", "t_rise=1.2u"),)), "error: wide rose inside the reference window"),
+    (dict(parameters=(("t_fall=4u", "t_fall=3u"),)), "error: wide fell before the end of the settled window after it rose"),
+    (dict(parameters=((".param t_stop=6.1u", ".param t_stop=5.5u"),)), "error: the run ends before the last settled window"),
+])
+def test_bad_timing_prints_no_figure(tmp_path, change, message):
+    figures, log = run(tmp_path, case(0.09, 0.025, 0.06, 0.04), **change)
+    assert message in log
     assert not figures
 
 

@@ -296,8 +296,9 @@ from the review of the power-pin and package plan. The P rows are later work.
        20 us piece at typ.
      - moderate
      - Sets the bandwidth goals of the second range.
-     - bandwidth_wide and bandwidth_wide_extracted (20 MHz at every corner). The second
-       range on the whole circuit and the 10 MHz LTE envelope are not built yet.
+     - bandwidth_wide and bandwidth_wide_extracted (20 MHz at every corner with 0.625 V
+       in, W11). The second range on the whole circuit and the 10 MHz LTE envelope are
+       not built yet.
    * - H8
      - The drawn comparator has no row in the core configuration.
      - moderate
@@ -417,6 +418,12 @@ from the review of the power-pin and package plan. The P rows are later work.
      - If one t_hold cannot serve both waveforms, wide also selects the hold timer's
        resistor.
      - Not built. Listed in signoff/pending as wide_whole_circuit.
+   * - W11
+     - The bandwidth rows hold env at 0.625 V. With 0.125 V in, the second range's 1-dB
+       bandwidth is below 20 MHz at slow_hot.
+     - moderate
+     - None yet.
+     - Not met. Listed in signoff/pending as bandwidth_wide_low_level.
    * - P1
      - Decoupling sized from gate charge alone lets pvdd - pgnd ring 554 mV peak to peak
        against the 300 mV budget.

@@ -1,6 +1,6 @@
 # hilotrack
 
-hilotrack is a hybrid envelope-tracking supply modulator for the power amplifier of an LTE handset, on IHP SG13G2 with the 3.3 V devices. A linear stage with a gain of 2 sets the PA supply from the envelope, and a buck carries most of the load current. The buck is switched by a hysteretic comparator that watches the linear stage's output current. That current is sensed by 1:200 replicas of the class-AB output devices, so there is no sense resistor in the load path. The comparator's hysteresis is a designed current I_h, trimmed by three pins, which makes the current band 2 N I_h whatever the sense resistor does. A hold-time limit in the driver keeps the switching frequency near 1 MHz on fast envelopes, where a plain hysteretic loop would fall to the envelope frequency. A pin wide switches the linear stage into a second range for 10 MHz channels, with at least 20 MHz of 1-dB bandwidth, by raising its class-AB idle current and switching out part of its Miller capacitance.
+hilotrack is a hybrid envelope-tracking supply modulator for the power amplifier of an LTE handset, on IHP SG13G2 with the 3.3 V devices. A linear stage with a gain of 2 sets the PA supply from the envelope, and a buck carries most of the load current. The buck is switched by a hysteretic comparator that watches the linear stage's output current. That current is sensed by 1:200 replicas of the class-AB output devices, so there is no sense resistor in the load path. The comparator's hysteresis is a designed current I_h, trimmed by three pins, which makes the current band 2 N I_h whatever the sense resistor does. A hold-time limit in the driver keeps the switching frequency near 1 MHz on fast envelopes, where a plain hysteretic loop would fall to the envelope frequency. A pin wide switches the linear stage into a second range for 10 MHz channels by raising its class-AB idle current and switching out part of its Miller capacitance. Its 1-dB bandwidth is at least 20 MHz at every corner with 0.625 V in, but below 20 MHz at slow_hot with 0.125 V in, which misses the project's own 20 MHz row there.
 
 ```
  env (50 ohm) --> [ota] --gp,gn--> [output_stage] ---------+---> out (PA supply, 22 ohm)
@@ -97,13 +97,13 @@ The replica drains were swept from -50 to +100 mA of load current at the same th
 
 wide high selects the linear stage's range for 10 MHz channels. Both stack feeds of the class-AB control are doubled by switched copies, which raises the idle current from 4.10 to 10.25 mA at typ (linear_dc, no mismatch) and the output pole with it, and 0.23 pF of each 0.86 pF Miller capacitor is switched out. The zero resistors stay at 2.1 kohm, the best of 1.7, 2.1 and 2.6 kohm with wide high and the switches drawn. The OTA is unchanged, because a larger OTA gm kept the true margin at 220 ohm near 30 degrees whatever the Miller capacitor (W1 in doc/design_review.rst). A transmission gate joins the switched plate to out, so its capacitance loads out and not the gate, and a pair of weak always-on devices holds the plate at out while it is switched out (doc/failures/wide-miller-switch.md). The buck, the comparator band and t_hold are the same in both ranges.
 
-The two ranges at every corner, from the run of the Results section (merged extraction) and, for the overshoot, from runs/small_step.txt (`make small-step` on the same circuits). Limits of the second range are rows of the project's own: at least 20 MHz, 50 degrees at 22 and 220 ohm, 45 degrees with the 20 pF alone, at most 2 dB of peaking and 16 mA of quiescent current at typ. The overshoot is that of a 40 mV step at out with 1 ns edges, on the linear stage alone, and has no row.
+The two ranges at every corner, from the run of the Results section (merged extraction) and, for the overshoot, from runs/small_step.txt (`make small-step` on the same circuits). Limits of the second range are rows of the project's own: at least 20 MHz of bandwidth, 50 degrees at 22 and 220 ohm, 45 degrees with the 20 pF alone, at most 2 dB of peaking and 16 mA of quiescent current at typ. The overshoot is that of a 40 mV step at out with 1 ns edges, on the linear stage alone, and has no row. The bandwidths, margins and peaking are taken at 0.625 V in. With 0.125 V in the second range's 1-dB bandwidth is below 20 MHz at slow_hot, so its 20 MHz row fails there (listed in signoff/pending as bandwidth_wide_low_level).
 
 | Figure | Range | typ | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|---|
-| 1-dB bandwidth, 22 ohm (MHz) | first | 20.2 | 18.6 | 13.0 | 33.3 | 22.8 |
+| 1-dB bandwidth, 22 ohm, 0.625 V in (MHz) | first | 20.2 | 18.6 | 13.0 | 33.3 | 22.8 |
 | | second | 34.7 | 29.9 | 22.6 | 54.2 | 40.8 |
-| 1-dB bandwidth, Magic's own extraction (MHz) | first | 20.2 | 18.6 | 12.9 | 33.3 | 22.8 |
+| 1-dB bandwidth, Magic's own extraction, 0.625 V in (MHz) | first | 20.2 | 18.6 | 12.9 | 33.3 | 22.8 |
 | | second | 34.6 | 29.9 | 22.6 | 54.1 | 40.7 |
 | Phase margin, 22 ohm (deg) | first | 79.0 | 83.4 | 82.2 | 75.4 | 75.1 |
 | | second | 74.4 | 79.5 | 77.6 | 71.1 | 69.6 |

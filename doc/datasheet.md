@@ -1,6 +1,6 @@
 # hilotrack datasheet
 
-hilotrack is a hybrid envelope-tracking supply modulator for the PA of an LTE handset, on IHP SG13G2 with the 3.3 V devices. A linear stage with a gain of 2 drives the PA supply out from the envelope input env, and a buck carries most of the load current through an off-chip inductor from lx. The buck is switched by a hysteretic comparator on the linear stage's current, which is sensed by 1:200 replicas of the class-AB output devices, so no sense resistor sits in the load path. A hold-time limit in the driver keeps the switching near 1 MHz on fast envelopes. A pin wide switches the linear stage into a second range for 10 MHz channels, with at least 20 MHz of 1-dB bandwidth, by raising its class-AB idle current and switching out part of its Miller capacitance.
+hilotrack is a hybrid envelope-tracking supply modulator for the PA of an LTE handset, on IHP SG13G2 with the 3.3 V devices. A linear stage with a gain of 2 drives the PA supply out from the envelope input env, and a buck carries most of the load current through an off-chip inductor from lx. The buck is switched by a hysteretic comparator on the linear stage's current, which is sensed by 1:200 replicas of the class-AB output devices, so no sense resistor sits in the load path. A hold-time limit in the driver keeps the switching near 1 MHz on fast envelopes. A pin wide switches the linear stage into a second range for 10 MHz channels by raising its class-AB idle current and switching out part of its Miller capacitance. Its 1-dB bandwidth is at least 20 MHz at every corner with 0.625 V in, but below 20 MHz at slow_hot with 0.125 V in, which misses the project's own 20 MHz row there.
 
 ## Block diagram
 
@@ -102,8 +102,8 @@ wide high raises the linear stage's bandwidth for 10 MHz channels. The class-AB 
 
 | Parameter, wide high | Limit | Min | Typ | Max | First range, min to max |
 |---|---|---|---|---|---|
-| 1-dB bandwidth into 22 ohm (MHz) | at least 20 | 22.6 | 34.7 | 54.2 | 13.0 to 33.3 |
-| 1-dB bandwidth into 22 ohm, Magic's own extraction (MHz) | at least 20 | 22.6 | 34.6 | 54.1 | 12.9 to 33.3 |
+| 1-dB bandwidth into 22 ohm, 0.625 V in (MHz) | at least 20 | 22.6 | 34.7 | 54.2 | 13.0 to 33.3 |
+| 1-dB bandwidth into 22 ohm, Magic's own extraction, 0.625 V in (MHz) | at least 20 | 22.6 | 34.6 | 54.1 | 12.9 to 33.3 |
 | Phase margin at 22 and 220 ohm (deg) | at least 50 | 56.7 | 63.5 | 79.5 | 60.9 to 83.4 |
 | Phase margin with 20 pF and no load (deg) | at least 45 | 51.8 | 57.4 | 59.3 | 54.2 to 62.0 |
 | Closed-loop peaking into 220 ohm (dB) | at most 2 | 0 | 0.12 | 0.82 | 0 to 0.39 |
@@ -112,6 +112,8 @@ wide high raises the linear stage's bandwidth for 10 MHz channels. The class-AB 
 | Quiescent current, typ, no load, 0.625 V in (mA) | at most 16 | | 12.56 | | typ 6.59 |
 | Peak error within 1 us of a wide edge, 1 MHz sine, typ (mV) | at most 150 | 31.2 | | 49.1 | |
 | Peak error over the next 1 us, 1 MHz sine, typ (mV) | at most 50 | 23.0 | | 31.8 | |
+
+The bandwidths, margins and peaking above are taken at 0.625 V in. With 0.125 V in the 1-dB bandwidth is below 20 MHz at slow_hot, which misses the 20 MHz row there.
 
 The range-change rows toggle wide once each way on 0.625 + 0.5 sin(2 pi 1 MHz t) into 22 ohm, on the linear stage alone, where the first range's own peak error on that sine is 31.8 mV. The second range on the whole circuit (tracking, efficiency and f_sw on the 1 MHz sine, and the model) is not characterised yet.
 

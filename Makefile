@@ -30,9 +30,11 @@ signoff:
 	cat signoff/pending; \
 	exit $$status
 
-# GDS of the drawn core, one file a cell in build/layout
+# GDS of the drawn core, one file a cell in build/layout, and the latch-up distance of
+# each part of every diffusion to a tie of its well (the kit's deck judges whole shapes)
 layout:
 	$(PYTHON) layout/core.py
+	$(PYTHON) layout/latchup.py $(CORE_CELLS)
 
 # Magic's netlists of the drawn core in build/extracted, and in build/merged the same
 # with the fingers of each array merged, which the whole-circuit benches simulate

@@ -564,7 +564,8 @@ def ota():
         Group("n", "vss", [
             Row([strip(t, ["XMNB3", "XMNB1", "XMNB1", "XMNB4"]), single(t, "XMNB2"),
                  single(t, "XMSA"), single(t, "XMSB"), single(t, "XMFNL")]),
-            Row([single(t, "XMNC1"), single(t, "XMNC2")]),
+            # substrate ties at both ends: the row sits mid-group, over 20 um from the ring
+            Row([Tap("n", "vss", 4.0), single(t, "XMNC1"), single(t, "XMNC2"), Tap("n", "vss", 4.0)]),
             Row([strip(t, interleave(t, "XMN1", "XMN2"))]),
         ]),
         Group("p", "vdd", [

@@ -389,7 +389,7 @@ from the review of the power-pin and package plan. The P rows are later work.
      - serious
      - Both stack feeds doubled by switched copies (idle 10.25 mA at typ). Each Miller
        capacitor split into 0.63 pF and a switched 0.23 pF on one 2.1 kohm zero resistor,
-       swept again at 1.7 and 2.6 kohm with the switches drawn. 56.7 degrees at worst.
+       swept again at 1.7 and 2.6 kohm with the switches drawn. 56.6 degrees at worst.
      - bandwidth_wide, phase_margin_wide, phase_margin_no_load_wide, peaking_220_wide at
        every corner, quiescent_current_wide at typ (12.6 mA), and the core's wide rows.
    * - W7

@@ -16,7 +16,7 @@ The core (ota, output_stage, replica_sense, comparator) is drawn by one gdstk sc
 
 ## Results
 
-Every figure in the first three tables comes from one `make check` run on a clean clone of commit 6a18b35, 2026-12-21, on 8 cores, with wide low (the first range). ota, output_stage, replica_sense and comparator are simulated from their extraction with the fingers of each array merged (build/merged), and switch_driver and bias from their schematics. The tracking figures use the test waveform 0.625 + 0.5 sin(2 pi 500 kHz t) V into 22 ohm with 20 pF, trim at mid-code 100, from a start near steady state (see Benches). The run ended in SIGNOFF PASS for signoff/hilotrack_core.toml and SIGNOFF PASS for signoff/hilotrack.toml. The datasheet (doc/datasheet.md) gives the same run as min, typ and max with the model's figures.
+Every figure in the first three tables comes from one `make check` run on a clean clone of commit 50a43b0, 2026-12-24, on 8 cores, with wide low (the first range). ota, output_stage, replica_sense and comparator are simulated from their extraction with the fingers of each array merged (build/merged), and switch_driver and bias from their schematics. The tracking figures use the test waveform 0.625 + 0.5 sin(2 pi 500 kHz t) V into 22 ohm with 20 pF, trim at mid-code 100, from a start near steady state (see Benches). The run ended in SIGNOFF PASS for signoff/hilotrack_core.toml and SIGNOFF PASS for signoff/hilotrack.toml. The datasheet (doc/datasheet.md) gives the same run as min, typ and max with the model's figures.
 
 | Row | Limit | typ | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|---|
@@ -28,13 +28,13 @@ Every figure in the first three tables comes from one `make check` run on a clea
 | 1-dB bandwidth, 22 ohm (MHz) | at least 10 | 20.2 | 18.6 | 13.0 | 33.3 | 22.8 |
 | 1-dB bandwidth on Magic's own extraction (MHz) | at least 10 | 20.2 | 18.6 | 12.9 | 33.3 | 22.8 |
 | Phase margin, 22 ohm (deg) | at least 50 | 79.0 | 83.4 | 82.2 | 75.4 | 75.1 |
-| Phase margin, 220 ohm (deg) | at least 50 | 68.5 | 73.9 | 72.1 | 65.6 | 60.9 |
+| Phase margin, 220 ohm (deg) | at least 50 | 68.5 | 73.8 | 72.1 | 65.6 | 60.8 |
 | Bias start-up, worst case (us) | at most 5 | 0.11 | 0.13 | 0.14 | 0.09 | 0.10 |
 | Output ripple at f_sw (mV, stretch) | at most 10 | 5.6 | 5.3 | 8.9 | 3.2 | 5.7 |
 | LTE efficiency, model (%, stretch) | at least 50 | 46.3 | 49.0 | 49.2 | 43.3 | 43.7 |
-| Phase margin, 20 pF and no load (deg) | at least 45 | 60.4 | 59.7 | 62.0 | 59.9 | 54.2 |
+| Phase margin, 20 pF and no load (deg) | at least 45 | 60.3 | 59.7 | 61.9 | 59.9 | 54.2 |
 | Closed-loop peaking, 220 ohm (dB) | at most 2 | 0.01 | 0.00 | 0.00 | 0.21 | 0.39 |
-| Closed-loop peaking, 220 ohm, Magic's own extraction (dB) | at most 2 | 0.01 | 0.00 | 0.00 | 0.21 | 0.39 |
+| Closed-loop peaking, 220 ohm, Magic's own extraction (dB) | at most 2 | 0.01 | 0.00 | 0.00 | 0.21 | 0.40 |
 | Hysteresis band without mismatch, Magic's own extraction (mA) | 10.08 to 12.32 | 11.09 | 10.37 | 10.22 | 12.12 | 12.10 |
 | Dead time, shorter transition (ns) | 3 to 6 | 4.1 | 4.9 | 5.1 | 3.3 | 3.5 |
 | Forced pulse (ns) | 40 to 60 | 49.3 | 57.8 | 56.8 | 41.9 | 41.6 |
@@ -53,15 +53,15 @@ The last nine rows are the project's own, from the stability plan, the sense-cha
 | Lower trip point at out 0.25 and 2.25 V against 1.25 V, slow_cold | within 3% | -1.20 and +1.09% |
 | Forced pulse at 3.6 V, slow_hot | 40 to 60 ns | 58.5 ns |
 | Forced pulse at 3.0 V, fast_cold | 40 to 60 ns | 41.1 ns |
-| Output offset, mean and 3 sigma of 20 samples at typ | within 10 mV | -8.7 to 9.2 mV |
-| Class-AB idle current, 20 samples at typ | 3.61 to 4.51 mA | 3.72 to 4.33 mA |
+| Output offset, mean and 3 sigma of 20 samples at typ | within 10 mV | -9.2 to 9.2 mV |
+| Class-AB idle current, 20 samples at typ | 3.61 to 4.51 mA | 3.64 to 4.41 mA |
 | Dead time, 20 samples at fast_cold | 3 to 6 ns | 3.26 to 3.36 ns |
 
 The last eight rows are the project's own. The class-AB idle row passes on the draws its 20 samples get: with the merged core's shorted dummies left out, a netlist with the same nominal figures, two of the samples fell outside it (3.538 and 4.546 mA, doc/failures/class-ab-idle-spread.md). The power_down bench runs four cases at each corner: en falling at the peak inductor current on the test waveform with the 22 ohm load (case 1), en falling at the upper and lower band edges with no load (cases 2 and 3), and en rising with no load (case 4). Its rows are the project's own, from the enable and power-down plan:
 
 | Row | Limit | Figure over the corners and cases |
 |---|---|---|
-| Lowest out | at least -0.3 V | -0.020 V |
+| Lowest out | at least -0.3 V | -0.019 V |
 | Highest out, below vdd | at least -0.3 V | 0.756 V below vdd |
 | Supply current left 300 ns after active falls, cases 1 to 3 | at most 0.1 mA | 0.009 to 0.020 mA |
 | en falling to active falling, cases 1 to 3 | at most 6 us | 0.36 to 2.59 us |
@@ -69,9 +69,9 @@ The last eight rows are the project's own. The class-AB idle row passes on the d
 | Gate drive of either power switch after the rectifier phase, cases 1 to 3 | at most 0.6 V | 1.1 mV or less |
 | Gate drive of either power switch from en rising to ready, case 4 | at most 0.6 V | 0.7 mV or less |
 
-Three faults are planted as patches under tests/faults/ and caught by signoff's faults check in the run above: the bias without its start-up device (caught by startup), the hold-timer resistor at half its length (t_hold 417 ns at typ, caught by hold_time_typ), and the NMOS-off sense taken ahead of its delay in the dead-time interlock (0.65 ns at fast_cold from gn off to gp on, caught by dead_time). The core's configuration carries the layout fault, the replica drains strapped to out, which LVS catches, and the wide fault, the output stage's wide port tied to vss in linear_stage.spice, which bandwidth_wide_extracted catches (12.94 MHz at slow_hot).
+Three faults are planted as patches under tests/faults/ and caught by signoff's faults check in the run above: the bias without its start-up device (caught by startup), the hold-timer resistor at half its length (t_hold 417 ns at typ, caught by hold_time_typ), and the NMOS-off sense taken ahead of its delay in the dead-time interlock (0.65 ns at fast_cold from gn off to gp on, caught by dead_time). The core's configuration carries the layout fault, the replica drains strapped to out, which LVS catches, and the wide fault, the output stage's wide port tied to vss in linear_stage.spice, which bandwidth_wide_extracted catches (12.95 MHz at slow_hot).
 
-Against the previous signed-off run (commit 1d8954b) the second range is new (see Second range below). With wide low the first range reads as before: the share, efficiency, f_sw, ripple, driver and power-down figures are the same to their last digit, the tracking error within 0.02 mV, the band without mismatch within 0.01 mA, the 1-dB bandwidths within 0.1 MHz, the phase margins within 0.4 degrees and the peaking within 0.01 dB, and the quiescent current is 6.59 mA in both. The mismatch rows take other draws, because the output stage's new devices take draws of their own: the band's 20 samples at slow_cold span 10.05 to 10.94 mA (9.90 to 10.86 before), with their centres within -1.06 to 0.86 mA, the offset -8.7 to 9.2 mV and the class-AB idle current 3.72 to 4.33 mA.
+Against the run of commit 6a18b35, 2026-12-21, the OTA's cascode NMOS row has a substrate tie at each end (doc/failures/layout-substrate-ties.md), which moves the OTA's wiring and its extracted capacitance. Side by side on the merged extractions of commit 0722a69, whose circuits are those of 6a18b35, and of 50a43b0 (`signoff sim signoff/hilotrack.toml loop_gain closed_loop --corner ... --at rload=22,220 --at wide=0,1 --samples 0` in each), the phase margins fall by at most 0.05 degrees, and the 1-dB bandwidths into 22 ohm rise by at most 0.04 MHz and the peaking by at most 0.004 dB, in both ranges. The share, error, efficiency, f_sw, ripple, band without mismatch, driver, t_hold, start-up, quiescent and range-change figures of the two clean-clone runs agree to their last printed digit, and the lowest out in power-down is -0.019 V against -0.020 V. Magic now lists the OTA's devices in another order, so the mismatch samples take other draws: the band's 20 samples at slow_cold span 10.05 to 10.94 mA as before, with their centres within -1.08 to 0.86 mA, the offset spans -9.2 to 9.2 mV (-8.7 to 9.2 before) and the class-AB idle current 3.64 to 4.41 mA (3.72 to 4.33 before), 0.03 mA inside its 3.61 mA limit. Of the model's figures in the datasheet, the error at typ reads 16.2 against 16.1 mV, the ripple at slow_hot 8.5 against 8.4 mV and the output noise 95.5 and 110 against 95.6 and 111 uV rms at typ and slow_hot; the others agree to their last digit.
 
 The drawn core changes little against its schematic. Schematic figures are from `signoff sim signoff/hilotrack.toml BENCH --corner ... --samples 0 --schematic` on commit 1d8954b, before the second range, and the extracted figures beside them from that commit's clean-clone run:
 
@@ -104,21 +104,21 @@ The two ranges at every corner, from the run of the Results section (merged extr
 | 1-dB bandwidth, 22 ohm, 0.625 V in (MHz) | first | 20.2 | 18.6 | 13.0 | 33.3 | 22.8 |
 | | second | 34.7 | 29.9 | 22.6 | 54.2 | 40.8 |
 | 1-dB bandwidth, Magic's own extraction, 0.625 V in (MHz) | first | 20.2 | 18.6 | 12.9 | 33.3 | 22.8 |
-| | second | 34.6 | 29.9 | 22.6 | 54.1 | 40.7 |
+| | second | 34.7 | 29.9 | 22.6 | 54.2 | 40.8 |
 | Phase margin, 22 ohm (deg) | first | 79.0 | 83.4 | 82.2 | 75.4 | 75.1 |
-| | second | 74.4 | 79.5 | 77.6 | 71.1 | 69.6 |
-| Phase margin, 220 ohm (deg) | first | 68.5 | 73.9 | 72.1 | 65.6 | 60.9 |
-| | second | 63.5 | 67.3 | 66.7 | 60.7 | 56.7 |
-| Phase margin, 20 pF alone (deg) | first | 60.4 | 59.7 | 62.0 | 59.9 | 54.2 |
-| | second | 57.4 | 57.2 | 59.3 | 56.1 | 51.8 |
+| | second | 74.4 | 79.4 | 77.6 | 71.1 | 69.6 |
+| Phase margin, 220 ohm (deg) | first | 68.5 | 73.8 | 72.1 | 65.6 | 60.8 |
+| | second | 63.5 | 67.2 | 66.6 | 60.7 | 56.6 |
+| Phase margin, 20 pF alone (deg) | first | 60.3 | 59.7 | 61.9 | 59.9 | 54.2 |
+| | second | 57.4 | 57.1 | 59.3 | 56.0 | 51.8 |
 | Peaking, 220 ohm (dB) | first | 0.01 | 0.00 | 0.00 | 0.21 | 0.39 |
-| | second | 0.12 | 0.00 | 0.00 | 0.49 | 0.81 |
-| Peaking, 220 ohm, Magic's own extraction (dB) | first | 0.01 | 0.00 | 0.00 | 0.21 | 0.39 |
 | | second | 0.12 | 0.00 | 0.00 | 0.49 | 0.82 |
-| Overshoot of a 40 mV step, 220 ohm (%) | first | 2.1 | 0.8 | 0.9 | 6.0 | 8.4 |
-| | second | 5.9 | 1.9 | 1.5 | 11.0 | 13.0 |
-| Overshoot of a 40 mV step, 20 pF alone (%) | first | 11.5 | 6.7 | 8.0 | 14.2 | 18.3 |
-| | second | 13.5 | 9.0 | 9.4 | 17.5 | 20.2 |
+| Peaking, 220 ohm, Magic's own extraction (dB) | first | 0.01 | 0.00 | 0.00 | 0.21 | 0.40 |
+| | second | 0.12 | 0.00 | 0.00 | 0.49 | 0.82 |
+| Overshoot of a 40 mV step, 220 ohm (%) | first | 2.1 | 0.8 | 0.9 | 6.0 | 8.5 |
+| | second | 5.9 | 1.9 | 1.5 | 11.1 | 13.0 |
+| Overshoot of a 40 mV step, 20 pF alone (%) | first | 11.6 | 6.8 | 8.1 | 14.2 | 18.3 |
+| | second | 13.5 | 9.1 | 9.4 | 17.5 | 20.3 |
 | Quiescent current, no load, 0.625 V in (mA) | first | 6.59 | | | | |
 | | second | 12.56 | | | | |
 
@@ -128,7 +128,7 @@ The range change is run on the linear stage with its replica, the 22 ohm load re
 
 The sense chain and the power-down sequence do not depend on the range. With wide high the hysteresis band reads within 0.3% of its first-range value at typ, slow_cold and fast_cold, and each trip point at out 0.25 and 2.25 V stays within 1.53% of its value at 1.25 V (1.32% with wide low), although the replicas' idle current rises from 21 to 51 uA. The four power_down cases at typ with wide high meet every row of theirs (out between -0.002 V and 1.05 V below vdd, 0.012 to 0.015 mA left, active falling 0.48 to 2.57 us after en). These runs are `signoff sim signoff/hilotrack.toml hysteresis|power_down --corner ... --samples 0 --at wide=0,1` on the circuits of 6a18b35 and are not in CI.
 
-With the output stage's wide port tied to vss in linear_stage.spice (tests/faults/wide_pin_on_vss.patch), the second range's bandwidth on Magic's own extraction reads 12.94 MHz at slow_hot and 18.6 MHz at slow_cold, and bandwidth_wide_extracted fails, which signoff's faults check confirms in the run above. The second range on the whole circuit (the 1 MHz sine, t_hold for both waveforms, the model and its efficiency ceiling) is not built yet and stands in signoff/pending as wide_whole_circuit.
+With the output stage's wide port tied to vss in linear_stage.spice (tests/faults/wide_pin_on_vss.patch), the second range's bandwidth on Magic's own extraction reads 12.95 MHz at slow_hot and 18.6 MHz at slow_cold, and bandwidth_wide_extracted fails, which signoff's faults check confirms in the run above. The second range on the whole circuit (the 1 MHz sine, t_hold for both waveforms, the model and its efficiency ceiling) is not built yet and stands in signoff/pending as wide_whole_circuit.
 
 ## Stability of the linear stage
 
@@ -175,6 +175,8 @@ The flow also needs ngspice 45, Magic and netgen (which signoff runs), the IHP S
 | `make lte-piece` | the model and the whole circuit at typ on 20 us of the LTE envelope | runs/lte_piece.txt |
 
 ## CI time
+
+`.ci/run` on a clean clone of commit 50a43b0, the run of the Results section, took 29 minutes 10 s of wall time on 8 cores: 254 s for the core configuration's spec check, 1,293 s for the whole-circuit spec check and 157 s for its three faults, with 8,856 s of whole-circuit and 812 s of core analysis, about 81 minutes a core on 2 cores at the same speed. The rest of this section tells of older runs.
 
 `.ci/run` on a clean clone of commit 6a18b35 took 46 minutes 53 s of wall time on 8 cores: 362 s for the core configuration's spec check, 2,167 s for the whole-circuit spec check and 226 s for its three faults. The machine ran about 2.8 times slower than for the run of 1d8954b (14 minutes 20 s), earlier the same day. The hold and dead_time runs, whose circuits did not change, took 655 and 375 s against 236 and 152 s, and the whole-circuit analysis came to 14,790 s against 4,584 s. Side by side on this machine, the tracking deck at typ took 381 s on the circuits of 6a18b35 and 363 s on those of 6aae20d, which differ only in the second range's devices, so those cost about 5% of a whole-circuit run. A second clean-clone `.ci/run`, of commit 5634e39, whose changes since 6a18b35 are documents, plots, plot code with its tests, signoff/pending and comments in circuits/output_stage.spice and two benches, took 49 minutes 25 s with the same verdicts and figures (core spec check 334 s, whole-circuit spec check 2,296 s, faults 281 s, 15,674 s of whole-circuit and 1,076 s of core analysis; the second range's runs 384 s and 108 s). Only times taken side by side compare closely. Analysis time of the runs of the spec checks of 6a18b35, as `make check` prints it:
 

@@ -44,7 +44,7 @@ When en rises, the bias starts and the driver keeps both power switches off unti
 
 ## Performance
 
-The extracted figures come from one `make check` run on a clean clone of commit 6a18b35, 2026-12-21, with wide low unless a row says otherwise. ota, output_stage, replica_sense and comparator are simulated there from their extraction with the fingers of each array merged, and switch_driver and bias from their schematics. The band at the five corners is taken on Magic's own extraction. Min and max are taken over the five corners below and, where a row has them, over its cases and mismatch samples.
+The extracted figures come from one `make check` run on a clean clone of commit 50a43b0, 2026-12-24, with wide low unless a row says otherwise. ota, output_stage, replica_sense and comparator are simulated there from their extraction with the fingers of each array merged, and switch_driver and bias from their schematics. The band at the five corners is taken on Magic's own extraction. Min and max are taken over the five corners below and, where a row has them, over its cases and mismatch samples.
 
 | Corner | MOS | vdd | Temperature | Resistors and capacitors |
 |---|---|---|---|---|
@@ -65,21 +65,21 @@ The schematic figures come from `signoff sim signoff/hilotrack.toml BENCH --corn
 | Output ripple at f_sw, peak (mV, stretch) | at most 10 | 3.2 | 5.6 | 8.9 | typ 6.1 |
 | f_sw on a 250 kHz envelope, typ (MHz) | 0.5 to 2 | | 1.0 | | |
 | 1-dB bandwidth into 22 ohm (MHz) | at least 10 | 13.0 | 20.2 | 33.3 | 12.7 to 32.0, typ 19.7 |
-| Phase margin at 22 and 220 ohm (deg) | at least 50 | 60.9 | 68.5 | 83.4 | 62.8 to 83.2 |
-| Phase margin with 20 pF and no load (deg) | at least 45 | 54.2 | 60.4 | 62.0 | 58.3 to 74.3 |
+| Phase margin at 22 and 220 ohm (deg) | at least 50 | 60.8 | 68.5 | 83.4 | 62.8 to 83.2 |
+| Phase margin with 20 pF and no load (deg) | at least 45 | 54.2 | 60.3 | 61.9 | 58.3 to 74.3 |
 | Closed-loop peaking into 220 ohm (dB) | at most 2 | 0 | 0.01 | 0.39 | 0 to 0.56 |
 | Quiescent current, typ, no load, 0.625 V in (mA) | at most 16 | | 6.59 | | |
 | Bias start-up after enable or a supply ramp (us) | at most 5 | 0 | 0.11 | 0.14 | |
 | Hysteresis band within 25% of 11.2 mA, 20 samples at slow_cold | 19 of 20 | 10.05 mA | 20 of 20 | 10.94 mA | |
 | Hysteresis band without mismatch (mA) | 10.08 to 12.32 | 10.22 | 11.09 | 12.12 | |
 | Trip point at out 0.25 and 2.25 V against 1.25 V, slow_cold (%) | within 3 | -1.20 | | +1.23 | |
-| Output offset, mean and 3 sigma of 20 samples at typ (mV) | within 10 | -8.7 | | 9.2 | |
-| Class-AB idle current, 20 samples at typ (mA) | 3.61 to 4.51 | 3.72 | | 4.33 | |
+| Output offset, mean and 3 sigma of 20 samples at typ (mV) | within 10 | -9.2 | | 9.2 | |
+| Class-AB idle current, 20 samples at typ (mA) | 3.61 to 4.51 | 3.64 | | 4.41 | |
 | Dead time, each transition (ns) | 3 to 6 | 3.26 | 4.12 | 5.61 | same, the driver is schematic in both |
 | Forced pulse (ns) | 40 to 60 | 41.1 | 49.3 | 58.5 | same |
 | Driver delay, cmp to lx (ns) | at most 25 | 4.6 | 5.9 | 7.5 | same |
 | t_hold (ns) | inside the model's plateau by 10% | 661 | 822 | 1006 | same |
-| Lowest out in power-down and power-up (V) | at least -0.3 | -0.020 | | | |
+| Lowest out in power-down and power-up (V) | at least -0.3 | -0.019 | | | |
 | Highest out in power-down and power-up, below vdd (V) | at least -0.3 | 0.756 | | | |
 | Supply current left after power-down (mA) | at most 0.1 | 0.009 | | 0.020 | |
 | en falling to active falling (us) | at most 6 | 0.36 | | 2.59 | |
@@ -87,7 +87,7 @@ The schematic figures come from `signoff sim signoff/hilotrack.toml BENCH --corn
 | Gate drive of a power switch after the rectifier phase or before ready (V) | at most 0.6 | | | 0.0011 | |
 | Model against transistors, average f_sw (%) | at most 15 | 0 | 0 | 0 | |
 | LTE efficiency, model (%, stretch) | at least 50 | 43.3 | 46.3 | 49.2 | |
-| Output noise, 1 kHz to 20 MHz, model estimate from .noise (uV rms) | | 78.9 | 95.6 | 111 | |
+| Output noise, 1 kHz to 20 MHz, model estimate from .noise (uV rms) | | 78.9 | 95.5 | 110 | |
 | Output noise density at 1 MHz, estimate from .noise (nV/sqrt(Hz)) | | 16.5 | 20.0 | 23.3 | |
 
 The phase margins are from two-injection loop gain at the fb break, and the margin with no load is a row of the project's own, as are the band without mismatch and the trip-point rows. The ripple row is a stretch row and is met at every corner as the bench measures it. Its fit of the envelope harmonics also removes the switching ripple's fundamental, because f_sw locks to a harmonic of the envelope, so the figure can read low (at typ 5.6 mV against 6.6 mV with the envelope's fundamental alone fitted, on commit e4dde4b). The LTE row is a stretch row and is missed at every corner (doc/failures/lte-efficiency.md). At the crossings that the locked corners leave out (runs/crossed_corners.txt) every row holds, the forced pulse by 0.06 ns at ss, 3.0 V, 85 C with bcs passives. Every row holds at every corner.
@@ -103,12 +103,12 @@ wide high raises the linear stage's bandwidth for 10 MHz channels. The class-AB 
 | Parameter, wide high | Limit | Min | Typ | Max | First range, min to max |
 |---|---|---|---|---|---|
 | 1-dB bandwidth into 22 ohm, 0.625 V in (MHz) | at least 20 | 22.6 | 34.7 | 54.2 | 13.0 to 33.3 |
-| 1-dB bandwidth into 22 ohm, Magic's own extraction, 0.625 V in (MHz) | at least 20 | 22.6 | 34.6 | 54.1 | 12.9 to 33.3 |
-| Phase margin at 22 and 220 ohm (deg) | at least 50 | 56.7 | 63.5 | 79.5 | 60.9 to 83.4 |
-| Phase margin with 20 pF and no load (deg) | at least 45 | 51.8 | 57.4 | 59.3 | 54.2 to 62.0 |
+| 1-dB bandwidth into 22 ohm, Magic's own extraction, 0.625 V in (MHz) | at least 20 | 22.6 | 34.7 | 54.2 | 12.9 to 33.3 |
+| Phase margin at 22 and 220 ohm (deg) | at least 50 | 56.6 | 63.5 | 79.4 | 60.8 to 83.4 |
+| Phase margin with 20 pF and no load (deg) | at least 45 | 51.8 | 57.4 | 59.3 | 54.2 to 61.9 |
 | Closed-loop peaking into 220 ohm (dB) | at most 2 | 0 | 0.12 | 0.82 | 0 to 0.39 |
-| Overshoot of a 40 mV step at out, 220 ohm (%) | | 1.5 | 5.9 | 13.0 | 0.8 to 8.4 |
-| Overshoot of a 40 mV step at out, 20 pF alone (%) | | 9.0 | 13.5 | 20.2 | 6.7 to 18.3 |
+| Overshoot of a 40 mV step at out, 220 ohm (%) | | 1.5 | 5.9 | 13.0 | 0.8 to 8.5 |
+| Overshoot of a 40 mV step at out, 20 pF alone (%) | | 9.1 | 13.5 | 20.3 | 6.8 to 18.3 |
 | Quiescent current, typ, no load, 0.625 V in (mA) | at most 16 | | 12.56 | | typ 6.59 |
 | Peak error within 1 us of a wide edge, 1 MHz sine, typ (mV) | at most 150 | 31.2 | | 49.1 | |
 | Peak error over the next 1 us, 1 MHz sine, typ (mV) | at most 50 | 23.0 | | 31.8 | |
@@ -123,9 +123,9 @@ The model and the whole circuit on the test waveform at each corner, from the mo
 
 | Corner | f_sw (MHz) model / transistors | Error (mV) | Efficiency (%) | Ripple (mV) | Buck share (%) |
 |---|---|---|---|---|---|
-| typ | 1.0 / 1.0 | 16.1 / 17.8 | 55.8 / 53.8 | 5.4 / 5.6 | 70.1 / 69.7 |
+| typ | 1.0 / 1.0 | 16.2 / 17.8 | 55.8 / 53.8 | 5.4 / 5.6 | 70.1 / 69.7 |
 | slow_cold | 1.0 / 1.0 | 15.3 / 17.0 | 60.2 / 58.4 | 4.8 / 5.3 | 62.3 / 61.6 |
-| slow_hot | 1.0 / 1.0 | 23.2 / 24.7 | 60.3 / 58.8 | 8.4 / 8.9 | 61.9 / 61.3 |
+| slow_hot | 1.0 / 1.0 | 23.2 / 24.7 | 60.3 / 58.8 | 8.5 / 8.9 | 61.9 / 61.3 |
 | fast_cold | 1.5 / 1.5 | 10.4 / 11.9 | 51.5 / 49.3 | 3.1 / 3.2 | 80.4 / 79.5 |
 | fast_hot | 1.5 / 1.5 | 16.3 / 17.9 | 51.8 / 49.8 | 5.4 / 5.7 | 79.8 / 79.1 |
 

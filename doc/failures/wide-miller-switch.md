@@ -18,4 +18,4 @@ The hold resistor is a branch of its own from out to the gate side in series wit
 
 The switch moved to the out side. The switched capacitor (0.23 pF) runs from the zero resistor's node to a plate that a transmission gate (20 um PMOS, 10 um NMOS) joins to out with wide low, so the switch's capacitance loads out, which the output devices hold. Both capacitors share the 2.1 kohm zero resistor, so wide low gives the first range's 0.86 pF and 2.1 kohm. The plate is held at out through a pair of always-on 0.5/20 um devices, well above the plate's reactance at 20 MHz. The plate-side devices are drawn without end dummies, whose gates would load the plate.
 
-On the merged extraction the first range reads as before within 0.5 degrees and 0.2 MHz (59.7 degrees against 60.1 with no load at slow_cold), and the wide range gives 22.6 MHz at slow_hot, 56.7 degrees at 220 ohm and 51.8 degrees with the 20 pF alone at fast_hot, and 0.81 dB of peaking.
+On the merged extraction of commit 6a18b35 the first range read as before within 0.5 degrees and 0.2 MHz (59.7 degrees against 60.1 with no load at slow_cold), and the wide range gave 22.6 MHz at slow_hot, 56.7 degrees at 220 ohm and 51.8 degrees with the 20 pF alone at fast_hot, and 0.81 dB of peaking.

@@ -30,8 +30,8 @@ signoff:
 	cat signoff/pending; \
 	exit $$status
 
-# GDS of the drawn core, one file a cell in build/layout, and the latch-up distance of
-# each part of every diffusion to a tie of its well (the kit's deck judges whole shapes)
+# GDS of the drawn core, one file a cell in build/layout, and the LU.b distance of each
+# part of every NMOS diffusion to a substrate tie (the kit's deck judges whole shapes)
 layout:
 	$(PYTHON) layout/core.py
 	$(PYTHON) layout/latchup.py $(CORE_CELLS)

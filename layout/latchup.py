@@ -1,11 +1,11 @@
-# Latch-up distances of the drawn cells, each part of a diffusion on its own.
+# Latch-up distance of the NMOS diffusions of the drawn cells, each part on its own.
 #
-# The kit's rules LU.a and LU.b bound the distance from any portion of P+Activ inside an
-# n-well to an n-well tie, and from any portion of N+Activ outside the n-wells to a substrate
-# tie (LU_a and LU_b in the kit's DRC rule values, 20 um). The kit's deck flags a diffusion
-# shape only when the whole shape lies beyond that distance. This reads the rules as written:
-# each tie is grown by the distance with round corners, and what is left of the diffusion
-# outside the grown ties is reported.
+# The kit's rule LU.b bounds the distance from any portion of N+Activ outside the n-wells to
+# a substrate tie (LU_b in the kit's DRC rule values, 20 um). The kit's main deck, which
+# signoff runs, flags a diffusion shape only when the whole shape lies beyond that distance,
+# and the kit's maximal deck has no LU.b (its LU.a judges each part of P+Activ in an n-well).
+# This reads LU.b as written: each substrate tie is grown by the distance with round
+# corners, and what is left of the diffusion outside the grown ties is reported.
 #
 #   python3 layout/latchup.py CELL ...     reads build/layout/CELL.gds; exit 1 on any far part
 import json
@@ -24,46 +24,40 @@ class LatchupError(Exception):
     pass
 
 
-def distances():
-    """LU_a and LU_b in um, from the kit's DRC rule values under PDK_ROOT."""
+def distance():
+    """LU_b in um, from the kit's DRC rule values under PDK_ROOT."""
     path = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), RULES)
     if not os.path.isfile(path):
         raise LatchupError(f"no rule values at {path} (PDK_ROOT)")
     with open(path) as handle:
         values = json.load(handle)
     try:
-        return float(values["drc_rules"]["LU_a"]), float(values["drc_rules"]["LU_b"])
+        return float(values["drc_rules"]["LU_b"])
     except (KeyError, TypeError, ValueError) as error:
-        raise LatchupError(f"{path}: no LU_a and LU_b rule values") from error
+        raise LatchupError(f"{path}: no LU_b rule value") from error
 
 
 def layer(cell, pair):
     return cell.get_polygons(layer=pair[0], datatype=pair[1])
 
 
-def far_parts(diffusion, ties, distance):
-    """The parts of diffusion that lie more than distance from every tie."""
-    if not diffusion:
-        return []
-    reach = gdstk.offset(ties, distance, join="round", tolerance=POINTS, use_union=True) if ties else []
-    left = gdstk.boolean(diffusion, reach, "not") if reach else diffusion
-    return [polygon for polygon in left if polygon.area() > SLIVER]
-
-
-def check(cell, lu_a, lu_b):
-    """Far parts of one cell: a list of (rule, x, y) at the centre of each part's box."""
+def check(cell, lu_b):
+    """Parts of N+Activ outside the n-wells that lie more than lu_b from every substrate tie,
+    as (x, y) at the centre of each part's box."""
     activ, psd, nwell = layer(cell, ACTIV), layer(cell, PSD), layer(cell, NWELL)
     if not activ:
         raise LatchupError(f"{cell.name}: no Activ in the cell")
-    p_activ = gdstk.boolean(activ, psd, "and")
-    n_activ = gdstk.boolean(activ, psd, "not")
+    n_activ = gdstk.boolean(gdstk.boolean(activ, psd, "not"), nwell, "not")
+    ties = gdstk.boolean(gdstk.boolean(activ, psd, "and"), nwell, "not")
+    if not n_activ:
+        return []
+    reach = gdstk.offset(ties, lu_b, join="round", tolerance=POINTS, use_union=True) if ties else []
+    left = gdstk.boolean(n_activ, reach, "not") if reach else n_activ
     found = []
-    for rule, distance, diffusion, ties in (
-            ("LU.a", lu_a, gdstk.boolean(p_activ, nwell, "and"), gdstk.boolean(n_activ, nwell, "and")),
-            ("LU.b", lu_b, gdstk.boolean(n_activ, nwell, "not"), gdstk.boolean(p_activ, nwell, "not"))):
-        for part in far_parts(diffusion, ties, distance):
+    for part in left:
+        if part.area() > SLIVER:
             (x0, y0), (x1, y1) = part.bounding_box()
-            found.append((rule, round((x0 + x1) / 2, 2), round((y0 + y1) / 2, 2)))
+            found.append((round((x0 + x1) / 2, 2), round((y0 + y1) / 2, 2)))
     return sorted(found)
 
 
@@ -85,15 +79,15 @@ def main(names, folder=os.path.join("build", "layout")):
         print("latchup: no cell named")
         return 2
     try:
-        lu_a, lu_b = distances()
-        results = {name: check(read(os.path.join(folder, f"{name}.gds")), lu_a, lu_b) for name in names}
+        lu_b = distance()
+        results = {name: check(read(os.path.join(folder, f"{name}.gds")), lu_b) for name in names}
     except LatchupError as error:
         print(f"latchup: {error}")
         return 2
     for name, found in results.items():
-        print(f"latchup {name}: {len(found)} part(s) beyond {lu_a} um (LU.a) or {lu_b} um (LU.b) of a tie")
-        for rule, x, y in found:
-            print(f"  {rule} at ({x}, {y})")
+        print(f"latchup {name}: {len(found)} part(s) of N+Activ beyond {lu_b} um of a substrate tie (LU.b)")
+        for x, y in found:
+            print(f"  LU.b at ({x}, {y})")
     return 1 if any(results.values()) else 0
 
 

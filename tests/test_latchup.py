@@ -22,7 +22,8 @@ def cell_of(*boxes):
     return cell
 
 
-def ptap(x0, y0, x1, y1):
+def p_plus(x0, y0, x1, y1):
+    """P+ Activ: a substrate tie outside the n-wells, a PMOS diffusion inside one."""
     return [(latchup.ACTIV, x0, y0, x1, y1), (latchup.PSD, x0 - 0.1, y0 - 0.1, x1 + 0.1, y1 + 0.1)]
 
 
@@ -30,7 +31,8 @@ def nwell(x0, y0, x1, y1):
     return [(latchup.NWELL, x0, y0, x1, y1)]
 
 
-def n_strip(x0, y0, x1, y1):
+def n_plus(x0, y0, x1, y1):
+    """N+ Activ: an NMOS diffusion outside the n-wells, an n-well tie inside one."""
     return [(latchup.ACTIV, x0, y0, x1, y1)]
 
 
@@ -39,44 +41,41 @@ def n_strip(x0, y0, x1, y1):
 # 30 um, centred at 24.25. At 10 um it would be centred at 19.25; at 40 um there is none.
 
 def test_n_strip_beyond_a_substrate_tie():
-    cell = cell_of(*ptap(-2, 0, -1.5, 4), *n_strip(0, 0, 30, 4))
-    assert latchup.check(cell, 20, 20) == [("LU.b", 24.25, 2.0)]
+    cell = cell_of(*p_plus(-2, 0, -1.5, 4), *n_plus(0, 0, 30, 4))
+    assert latchup.check(cell, 20) == [(24.25, 2.0)]
 
 
-def test_p_strip_beyond_an_nwell_tie():
-    cell = cell_of(*nwell(-3, -1, 31, 5), *n_strip(-2, 0, -1.5, 4), *ptap(0, 0, 30, 4))
-    assert latchup.check(cell, 20, 20) == [("LU.a", 24.25, 2.0)]
-
-
-def test_each_rule_uses_its_own_distance():
-    p_side = cell_of(*nwell(-3, -1, 31, 5), *n_strip(-2, 0, -1.5, 4), *ptap(0, 0, 30, 4))
-    n_side = cell_of(*ptap(-2, 0, -1.5, 4), *n_strip(0, 0, 30, 4))
-    assert latchup.check(p_side, 10, 40) == [("LU.a", 19.25, 2.0)]
-    assert latchup.check(p_side, 40, 10) == []
-    assert latchup.check(n_side, 10, 40) == []
-    assert latchup.check(n_side, 40, 10) == [("LU.b", 19.25, 2.0)]
+def test_the_distance_is_the_one_given():
+    cell = cell_of(*p_plus(-2, 0, -1.5, 4), *n_plus(0, 0, 30, 4))
+    assert latchup.check(cell, 10) == [(19.25, 2.0)]
+    assert latchup.check(cell, 40) == []
 
 
 def test_strip_within_reach_passes():
-    assert latchup.check(cell_of(*ptap(-2, 0, -1.5, 4), *n_strip(0, 0, 18, 4)), 20, 20) == []
+    assert latchup.check(cell_of(*p_plus(-2, 0, -1.5, 4), *n_plus(0, 0, 18, 4)), 20) == []
 
 
 def test_reach_is_round_at_corners():
     # 14.3 um away on both axes is 20.2 um away: a square grown tie would cover it
-    far = cell_of(*ptap(0, 0, 1, 1), *n_strip(15.3, 15.3, 16, 16))
-    assert latchup.check(far, 20, 20) == [("LU.b", 15.65, 15.65)]
-    assert latchup.check(cell_of(*ptap(0, 0, 1, 1), *n_strip(14, 14, 14.5, 14.5)), 20, 20) == []
+    assert latchup.check(cell_of(*p_plus(0, 0, 1, 1), *n_plus(15.3, 15.3, 16, 16)), 20) == [(15.65, 15.65)]
+    assert latchup.check(cell_of(*p_plus(0, 0, 1, 1), *n_plus(14, 14, 14.5, 14.5)), 20) == []
 
 
 def test_only_part_of_a_strip_is_reported():
-    # the kit's deck passes this strip, because part of it lies within reach
-    cell = cell_of(*ptap(-2, 0, -1.5, 40), *n_strip(0, 0, 30, 40))
-    assert latchup.check(cell, 20, 20) == [("LU.b", 24.25, 20.0)]
+    # the kit's main deck passes this strip, because part of it lies within reach
+    cell = cell_of(*p_plus(-2, 0, -1.5, 40), *n_plus(0, 0, 30, 40))
+    assert latchup.check(cell, 20) == [(24.25, 20.0)]
 
 
 def test_well_ties_do_not_count_for_the_substrate():
-    cell = cell_of(*nwell(-3, -1, -1, 5), *n_strip(-2.5, 0, -2, 4), *n_strip(0, 0, 30, 4))
-    assert latchup.check(cell, 20, 20) == [("LU.b", 15.0, 2.0)]
+    cell = cell_of(*nwell(-3, -1, -1, 5), *n_plus(-2.5, 0, -2, 4), *n_plus(0, 0, 30, 4))
+    assert latchup.check(cell, 20) == [(15.0, 2.0)]
+
+
+def test_diffusion_in_an_nwell_is_not_judged():
+    # a PMOS strip and an n-well tie far from any substrate tie: LU.a's business, not LU.b's
+    cell = cell_of(*p_plus(-2, 0, -1.5, 4), *nwell(40, -1, 80, 5), *p_plus(42, 0, 78, 4), *n_plus(79, 0, 79.5, 4))
+    assert latchup.check(cell, 20) == []
 
 
 # MISSING OR GARBLED INPUT
@@ -91,7 +90,7 @@ def test_garbled_layout_fails():
 
 def test_cell_without_diffusion_fails():
     with pytest.raises(latchup.LatchupError, match="no Activ"):
-        latchup.check(cell_of(*nwell(0, 0, 10, 10)), 20, 20)
+        latchup.check(cell_of(*nwell(0, 0, 10, 10)), 20)
 
 
 def test_no_cell_named_fails():
@@ -101,7 +100,7 @@ def test_no_cell_named_fails():
 def test_missing_kit_fails(monkeypatch, tmp_path):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
     with pytest.raises(latchup.LatchupError, match="PDK_ROOT"):
-        latchup.distances()
+        latchup.distance()
 
 
 # THE DRAWN OTA, AND THE SAME WITH ITS CASCODE ROW'S TIES REMOVED

@@ -153,7 +153,7 @@ The main job runs the whole circuit on the test waveform at typ and prints its f
 
     make extracted tracking
 
-The test command runs the unit tests of the project's own measurements, draws the core and checks each part of its diffusions for its latch-up distance, extracts the core, then runs `signoff run` on both configurations, and prints the analysis time of every run and the open items:
+The test command runs the unit tests of the project's own measurements, draws the core and checks each part of its NMOS diffusions for its latch-up distance, extracts the core, then runs `signoff run` on both configurations, and prints the analysis time of every run and the open items:
 
     make check
 
@@ -163,7 +163,7 @@ The flow also needs ngspice 45, Magic and netgen (which signoff runs), the IHP S
 
 | Target | What it does | Result |
 |---|---|---|
-| `make layout` | GDS of the four core cells from layout/core.py, then layout/latchup.py on each, which fails on any part of a diffusion beyond 20 um of a tie of its well | build/layout/ |
+| `make layout` | GDS of the four core cells from layout/core.py, then layout/latchup.py on each, which fails on any part of N+Activ outside the n-wells beyond 20 um of a substrate tie | build/layout/ |
 | `make extracted` | Magic's netlists through `signoff extract`, and the same with each array's fingers merged (layout/merge.py) | build/extracted/, build/merged/ |
 | `make picture` | PNG of the drawn core ($PYTHON_EXE with the klayout module) | doc/core_layout.png |
 | `make hysteresis-corners` | hysteresis bench at the five corners without mismatch, at env 0.625, 0.125 and 1.125 V | runs/hysteresis_corners.txt |
@@ -268,7 +268,7 @@ layout/core.py holds a device table and a floorplan for each cell, and layout/dr
 - In replica_sense each amplifier's mirror diodes sit beside their copies in drain-sharing pairs, its input pairs are ABBA strips, and R1 and R2 are interleaved in two segments each.
 - The second range's switches and hold devices sit in a row of their own in each well group, and the switched Miller capacitors in a row below the fixed ones. The devices on the switched plate have no end dummies, whose gates would load the plate.
 - Every strip ends in a shorted dummy. NMOS groups have a substrate ring and PMOS groups an n-well ring, with well ties at both ends of every row. The OTA's cascode NMOS row, which lies in the middle of its group, has a substrate tie at each end.
-- The kit's rules LU.a and LU.b bound the distance from any part of a transistor's diffusion to a tie of its well at 20 um, but the kit's deck, which signoff runs, flags a diffusion shape only when the whole shape lies beyond it. layout/latchup.py reads the rules as written: it grows every tie by 20 um with round corners and reports what is left of each diffusion outside them. `make layout` runs it on the four cells, and it finds nothing in them. tests/test_latchup.py gives it known answers, a missing and a garbled GDS, and the OTA drawn without the cascode row's ties (tests/faults/ota_cascode_row_ties.patch), where it finds two parts at (34.76, 23.18) and (42.9, 23.18) um.
+- The kit's rule LU.b bounds the distance from any part of N+Activ outside the n-wells to a substrate tie at 20 um, but the kit's main deck, which signoff runs, flags a diffusion shape only when the whole shape lies beyond it, and the kit's maximal deck, which signoff also runs, has no LU.b (its LU.a judges each part of P+Activ in an n-well). layout/latchup.py reads LU.b as written: it grows every substrate tie by 20 um with round corners and reports what is left of the NMOS diffusions outside them. `make layout` runs it on the four cells, and it finds nothing in them. tests/test_latchup.py gives it known answers, a missing and a garbled GDS, and the OTA drawn without the cascode row's ties (tests/faults/ota_cascode_row_ties.patch), where it finds two parts at (34.76, 23.18) and (42.9, 23.18) um.
 
 ![drawn core](doc/core_layout.png)
 

@@ -14,7 +14,10 @@ import sys
 
 import gdstk
 
-ACTIV, PSD, NWELL = (1, 0), (14, 0), (31, 0)
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from draw import LAYER  # noqa: E402
+
+ACTIV, PSD, NWELL = LAYER["activ"], LAYER["psd"], LAYER["nwell"]
 RULES = "ihp-sg13g2/libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json"
 POINTS = 256          # vertices of the round corners; the chord falls 1.5 nm short at 20 um
 SLIVER = 1e-3         # um^2: smaller leftovers are the grown polygon's own rounding

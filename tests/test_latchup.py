@@ -84,8 +84,9 @@ def test_missing_layout_fails(tmp_path):
     assert latchup.main(["ota"], folder=tmp_path) == 2
 
 
-def test_garbled_layout_fails():
-    assert latchup.main(["latchup_garbled"], folder=CASES) == 2
+def test_garbled_layout_fails(tmp_path):
+    shutil.copy(CASES / "latchup_garbled.txt", tmp_path / "garbled.gds")
+    assert latchup.main(["garbled"], folder=tmp_path) == 2
 
 
 def test_cell_without_diffusion_fails():
